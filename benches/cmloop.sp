@@ -1,0 +1,73 @@
+durabiquad common-mode loops of nodes x and y at codes 0 and 15
+.include cells/durabiquad.spice
+
+* Each filter breaks the two loops of one node. A common-mode source between the node and the sense
+* inputs of its two OTAs injects the test voltage, and the loop gain is the node over the sense side.
+
+vsupply vdd 0 {vdd}
+vcommon common 0 {vcm}
+
+* node x, code 0
+xx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 sensepx0 sensenx0 outpx0 outnx0 vcmx0 ibiasx0 0 0 0 0 vdd 0 durabiquad_core
+vinjectpx0 sensepx0 xpx0 dc 0 ac 1
+vinjectnx0 sensenx0 xnx0 dc 0 ac 1
+rreferencex0 common vcmx0 1meg
+bbiasx0 vdd ibiasx0 i=10n*(temper+273.15)/300.15
+rinputpx0 common inpx0 10k
+rinputnx0 common innx0 10k
+cloadpx0 outpx0 0 2p
+cloadnx0 outnx0 0 2p
+
+* node x, code 15
+xx15 inpx15 innx15 outpx15 outnx15 xpx15 xnx15 sensepx15 sensenx15 outpx15 outnx15 vcmx15 ibiasx15 trimx15 trimx15 trimx15 trimx15 vdd 0 durabiquad_core
+rtrimx15 trimx15 vdd 10k
+vinjectpx15 sensepx15 xpx15 dc 0 ac 1
+vinjectnx15 sensenx15 xnx15 dc 0 ac 1
+rreferencex15 common vcmx15 1meg
+bbiasx15 vdd ibiasx15 i=10n*(temper+273.15)/300.15
+rinputpx15 common inpx15 10k
+rinputnx15 common innx15 10k
+cloadpx15 outpx15 0 2p
+cloadnx15 outnx15 0 2p
+
+* node y, code 0
+xy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 xpy0 xny0 sensepy0 senseny0 vcmy0 ibiasy0 0 0 0 0 vdd 0 durabiquad_core
+vinjectpy0 sensepy0 outpy0 dc 0 ac 1
+vinjectny0 senseny0 outny0 dc 0 ac 1
+rreferencey0 common vcmy0 1meg
+bbiasy0 vdd ibiasy0 i=10n*(temper+273.15)/300.15
+rinputpy0 common inpy0 10k
+rinputny0 common inny0 10k
+cloadpy0 outpy0 0 2p
+cloadny0 outny0 0 2p
+
+* node y, code 15
+xy15 inpy15 inny15 outpy15 outny15 xpy15 xny15 xpy15 xny15 sensepy15 senseny15 vcmy15 ibiasy15 trimy15 trimy15 trimy15 trimy15 vdd 0 durabiquad_core
+rtrimy15 trimy15 vdd 10k
+vinjectpy15 sensepy15 outpy15 dc 0 ac 1
+vinjectny15 senseny15 outny15 dc 0 ac 1
+rreferencey15 common vcmy15 1meg
+bbiasy15 vdd ibiasy15 i=10n*(temper+273.15)/300.15
+rinputpy15 common inpy15 10k
+rinputny15 common inny15 10k
+cloadpy15 outpy15 0 2p
+cloadny15 outny15 0 2p
+
+* The core has no wire loads of its own, so each filter gets them here.
+xwiresx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 ibiasx0 0 wires
+xwiresx15 inpx15 innx15 outpx15 outnx15 xpx15 xnx15 ibiasx15 0 wires
+xwiresy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 ibiasy0 0 wires
+xwiresy15 inpy15 inny15 outpy15 outny15 xpy15 xny15 ibiasy15 0 wires
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xpx0 xnx0 sensepx0 sensenx0 xpx15 xnx15 sensepx15 sensenx15
++ outpy0 outny0 sensepy0 senseny0 outpy15 outny15 sensepy15 senseny15
+ac dec 40 0.1 1meg
+wrdata cmloop.txt
++ v(xpx0) v(xnx0) v(sensepx0) v(sensenx0) v(xpx15) v(xnx15) v(sensepx15) v(sensenx15)
++ v(outpy0) v(outny0) v(sensepy0) v(senseny0) v(outpy15) v(outny15) v(sensepy15) v(senseny15)
+.endc
+.end

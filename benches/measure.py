@@ -1,0 +1,270 @@
+import math
+from pathlib import Path
+
+import numpy
+
+HALF_POWER_DB = -10 * math.log10(2)
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector takes two columns under one name, and comes back complex.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} was not written")
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path} ends in the middle of a line")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds fewer than two rows of data")
+
+    header, rows = lines[0], lines[1:]
+    if _is_number(header[0]):
+        raise MeasurementError(f"{path} has no line of vector names")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasurementError(f"{path} has rows of another width than its {len(header)} names")
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path} holds a word where a number belongs") from None
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasurementError(f"{path} holds nan or inf")
+
+    columns, index = {}, 0
+    while index < len(header):
+        name = header[index].lower()
+        if name in columns:
+            raise MeasurementError(f"{path} names {name} twice")
+        if index + 1 < len(header) and header[index + 1].lower() == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+
+    scale = table[:, 0]
+    if not numpy.all(numpy.diff(scale) > 0):
+        raise MeasurementError(f"{path}: its scale {header[0]} does not rise from row to row")
+    return columns
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def column(columns, name):
+    try:
+        return columns[name.lower()]
+    except KeyError:
+        raise MeasurementError(f"no vector {name} among {', '.join(columns)}") from None
+
+
+def spectrum(time, signal, frequency, start, periods, points_per_period=2000):
+    """Peak amplitude of each harmonic of frequency, index 0 the mean, from whole periods after start.
+
+    The record is resampled on a uniform grid, so that every harmonic lands on one bin of a plain transform.
+    """
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if isinstance(periods, bool) or not isinstance(periods, (int, numpy.integer)) or periods < 2:
+        raise MeasurementError(f"a spectrum takes a whole number of at least 2 periods, not {periods}")
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and signal need the same length, and at least two points")
+    if not numpy.all(numpy.diff(time) > 0):
+        raise MeasurementError("time does not rise from point to point")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
+        raise MeasurementError("the record holds nan or inf")
+
+    period = 1 / frequency
+    end = start + periods * period
+    if start < time[0] or end > time[-1] * (1 + 1e-9):
+        raise MeasurementError(f"the record from {time[0]:g} s to {time[-1]:g} s does not cover {start:g} s to {end:g} s")
+    largest_step = numpy.max(numpy.diff(time[(time >= start) & (time <= end)]), initial=0)
+    if largest_step > period / 100:
+        raise MeasurementError(f"a step of {largest_step:g} s is too coarse for {frequency:g} Hz")
+
+    count = periods * points_per_period
+    grid = start + numpy.arange(count) * (periods * period / count)
+    uniform = resample(time, signal, grid)
+    bins = numpy.fft.rfft(uniform) / count
+    amplitudes = 2 * numpy.abs(bins[::periods])
+    amplitudes[0] /= 2
+    return amplitudes
+
+
+def resample(time, signal, grid):
+    """Cubic interpolation through the four nearest points of an uneven grid.
+
+    Straight lines between 25 us steps would shave 0.5% off a 1.5 kHz tone, where cubics lose less than 1e-4.
+    """
+    if len(time) < 4:
+        raise MeasurementError("a record of fewer than four points can't be resampled")
+    first = numpy.clip(numpy.searchsorted(time, grid, side="right") - 2, 0, len(time) - 4)
+    stencil = first[:, None] + numpy.arange(4)
+    points, values = time[stencil], signal[stencil]
+    result = numpy.zeros(len(grid))
+    for index in range(4):
+        weight = numpy.ones(len(grid))
+        for other in range(4):
+            if other != index:
+                weight *= (grid - points[:, other]) / (points[:, index] - points[:, other])
+        result += weight * values[:, index]
+    return result
+
+
+def tone_amplitude(time, signal, frequency, start, periods, tone):
+    """Peak amplitude of a tone that is a whole harmonic of frequency."""
+    harmonic = tone / frequency
+    if abs(harmonic - round(harmonic)) > 1e-9 or round(harmonic) < 1:
+        raise MeasurementError(f"{tone:g} Hz is not a whole harmonic of {frequency:g} Hz")
+    amplitudes = spectrum(time, signal, frequency, start, periods)
+    if round(harmonic) >= len(amplitudes):
+        raise MeasurementError(f"{tone:g} Hz lies above the resampled record's band")
+    return amplitudes[round(harmonic)]
+
+
+def tone_ratio_db(time, signal, frequency, start, periods, numerator, denominator):
+    """The tone at numerator over the tone at denominator, both whole harmonics of frequency, in dB."""
+    upper = tone_amplitude(time, signal, frequency, start, periods, numerator)
+    lower = tone_amplitude(time, signal, frequency, start, periods, denominator)
+    if lower <= 0 or upper <= 0:
+        raise MeasurementError("a tone of the ratio is absent")
+    return 20 * math.log10(upper / lower)
+
+
+def thd_db(time, signal, frequency, start, periods, harmonics=range(2, 10)):
+    amplitudes = spectrum(time, signal, frequency, start, periods)
+    if max(harmonics) >= len(amplitudes):
+        raise MeasurementError("the highest harmonic lies above the resampled record's band")
+    if amplitudes[1] <= 0:
+        raise MeasurementError(f"there is no tone at {frequency:g} Hz")
+    distortion = math.sqrt(sum(amplitudes[harmonic] ** 2 for harmonic in harmonics))
+    if distortion <= 0:
+        raise MeasurementError("the harmonics are exactly zero, which no simulation gives")
+    return 20 * math.log10(distortion / amplitudes[1])
+
+
+def gain_at(frequency, response, at):
+    """Magnitude of a complex response at one frequency, interpolated in log frequency."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"the sweep from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not hold {at:g} Hz")
+    return float(numpy.interp(math.log10(at), numpy.log10(frequency), numpy.abs(response)))
+
+
+def f3db(frequency, response):
+    """The first frequency where a low-pass response falls to half the power of its lowest-frequency point."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.abs(numpy.asarray(response))
+    if frequency.shape != magnitude.shape or len(frequency) < 2:
+        raise MeasurementError("frequency and response need the same length, and at least two points")
+    if not numpy.all(numpy.diff(frequency) > 0) or frequency[0] <= 0:
+        raise MeasurementError("the sweep's frequencies do not rise from a positive start")
+    if magnitude[0] <= 0 or not numpy.all(numpy.isfinite(magnitude)):
+        raise MeasurementError("the response is zero or not finite")
+
+    relative = 20 * numpy.log10(numpy.maximum(magnitude, 1e-300) / magnitude[0])
+    below = numpy.nonzero(relative <= HALF_POWER_DB)[0]
+    if len(below) == 0:
+        raise MeasurementError(f"the response never falls by 3 dB up to {frequency[-1]:g} Hz")
+    after = below[0]
+    before = after - 1
+
+    share = (HALF_POWER_DB - relative[before]) / (relative[after] - relative[before])
+    logarithm = math.log10(frequency[before]) + share * math.log10(frequency[after] / frequency[before])
+    return 10**logarithm
+
+
+def integrated_noise(frequency, density, low, high):
+    """RMS of a noise density (per root hertz) from low to high.
+
+    Between points the power density is taken as a power of frequency, as ngspice does, so white and 1/f parts
+    integrate exactly. The ends are interpolated the same way.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    power = numpy.abs(numpy.asarray(density)) ** 2
+    if frequency.shape != power.shape or len(frequency) < 2:
+        raise MeasurementError("frequency and density need the same length, and at least two points")
+    if not numpy.all(numpy.diff(frequency) > 0) or frequency[0] <= 0:
+        raise MeasurementError("the sweep's frequencies do not rise from a positive start")
+    if not (numpy.all(numpy.isfinite(power)) and numpy.all(power > 0)):
+        raise MeasurementError("the noise density is zero, negative or not finite somewhere")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or not low < high:
+        raise MeasurementError(f"the sweep from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover {low:g} Hz to {high:g} Hz")
+
+    total = 0.0
+    for index in range(len(frequency) - 1):
+        left, right = max(frequency[index], low), min(frequency[index + 1], high)
+        if left >= right:
+            continue
+        slope = math.log(power[index + 1] / power[index]) / math.log(frequency[index + 1] / frequency[index])
+        scale = power[index] / frequency[index] ** slope
+        if abs(slope + 1) < 1e-9:
+            total += scale * math.log(right / left)
+        else:
+            total += scale * (right ** (slope + 1) - left ** (slope + 1)) / (slope + 1)
+    return math.sqrt(total)
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees of a negative-feedback loop gain, positive at low frequency, at its first unity crossing."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    loop_gain = numpy.asarray(loop_gain, dtype=complex)
+    if frequency.shape != loop_gain.shape or len(frequency) < 2:
+        raise MeasurementError("frequency and loop gain need the same length, and at least two points")
+    if not numpy.all(numpy.diff(frequency) > 0) or frequency[0] <= 0:
+        raise MeasurementError("the sweep's frequencies do not rise from a positive start")
+    if not numpy.all(numpy.isfinite(loop_gain)):
+        raise MeasurementError("the loop gain is not finite somewhere")
+
+    magnitude = numpy.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, so there is no loop to judge")
+    if abs(numpy.angle(loop_gain[0], deg=True)) > 45:
+        raise MeasurementError(f"the loop gain starts at {numpy.angle(loop_gain[0], deg=True):.0f} degrees, so the feedback is not negative")
+    below = numpy.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasurementError(f"the loop gain never falls to 1 up to {frequency[-1]:g} Hz")
+
+    # the phase is unwrapped from the lowest frequency and read in log frequency at the crossing
+    after = below[0]
+    before = after - 1
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop_gain)))
+    share = math.log(magnitude[before]) / math.log(magnitude[before] / magnitude[after])
+    at_crossing = phase[before] + share * (phase[after] - phase[before])
+    return 180 + at_crossing
+
+
+def settle_time(time, signal, target, band):
+    """Time after which the signal stays within band of target, or None where it ends outside the band."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.shape != signal.shape or len(time) < 2:
+        raise MeasurementError("time and signal need the same length, and at least two points")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))) or not numpy.isfinite(target):
+        raise MeasurementError("the record or its target holds nan or inf")
+    if not band > 0:
+        raise MeasurementError(f"the band {band} is not positive")
+
+    outside = numpy.nonzero(numpy.abs(signal - target) > band)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        return None
+
+    # crossing into the band, between the last point outside and the next one
+    error = numpy.abs(signal[last:last + 2] - target)
+    share = (error[0] - band) / (error[0] - error[1])
+    return float(time[last] + share * (time[last + 1] - time[last]))

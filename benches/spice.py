@@ -1,0 +1,239 @@
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import measure
+
+INPUT_RESISTANCE = "10k"
+LOAD_CAPACITANCE = "2p"
+REFERENCE_RESISTANCE = "1meg"
+TRIM_RESISTANCE = "10k"
+BIAS_CURRENT = 10e-9
+BIAS_KELVIN = 300.15
+MAX_STEP = "25u"
+TRANSIENT_OPTIONS = "reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-18 method=gear"
+
+ERRORS = re.compile(
+    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|transient op (started|failed)|is not a valid .* line|^\s*undefined parameter|unable to open|couldn't be loaded|"
+    r"too (few|many) parameters for subcircuit|source stepping failed|unknown subckt|"
+    r"could not find (a )?(valid )?model|^\s*warning: ((upper|lower) limit|ic on non-existent)|^\s*warning from checkvalid",
+    re.IGNORECASE,
+)
+TIME_LIMIT = 3600
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+NODE_VOLTAGE = re.compile(r"^([^\s#=]+) = (\S+)$", re.MULTILINE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Setup:
+    """One corner or sample, as signoff hands it to a command bench."""
+
+    corner: str
+    process: str
+    supply: float
+    temperature: float
+    vcm: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+    root: Path
+
+    @property
+    def filter(self):
+        return self.root / "cells" / "durabiquad.spice"
+
+    def __str__(self):
+        sample = f", sample {self.seed}" if self.seed else ""
+        return f"corner {self.corner}{sample}"
+
+
+def setup(environment=None):
+    environment = os.environ if environment is None else environment
+    needed = ["CORNER", "PROCESS", "VDD", "TEMP", "VCM", "HEADER", "NETLIST", "DIR"]
+    if missing := [f"SIGNOFF_{name}" for name in needed if not environment.get(f"SIGNOFF_{name}")]:
+        raise SimulationError(f"{' '.join(missing)} not set, so this is not a run of signoff")
+    try:
+        supply, temperature, vcm = (float(environment[f"SIGNOFF_{name}"]) for name in ("VDD", "TEMP", "VCM"))
+    except ValueError:
+        raise SimulationError("SIGNOFF_VDD, SIGNOFF_TEMP or SIGNOFF_VCM is not a number") from None
+
+    found = Setup(
+        corner=environment["SIGNOFF_CORNER"],
+        process=environment["SIGNOFF_PROCESS"],
+        supply=supply,
+        temperature=temperature,
+        vcm=vcm,
+        seed=environment.get("SIGNOFF_SEED", ""),
+        header=Path(environment["SIGNOFF_HEADER"]).resolve(),
+        netlist=Path(environment["SIGNOFF_NETLIST"]).resolve(),
+        folder=Path(environment["SIGNOFF_DIR"]).resolve(),
+        root=Path.cwd(),
+    )
+    for path in (found.header, found.netlist, found.filter):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    if not found.folder.is_dir():
+        raise SimulationError(f"the run folder {found.folder} is missing")
+    return found
+
+
+def bias_current(temperature):
+    """The PTAT current sourced into ibias, 10 nA at 27 C."""
+    return BIAS_CURRENT * (temperature + 273.15) / BIAS_KELVIN
+
+
+@dataclasses.dataclass(frozen=True)
+class Tone:
+    frequency: float
+    amplitude: float  # differential peak, at the source side of the input resistors
+
+
+def circuit(vcm, code, supply, temperature, tones=()):
+    """The filter with its sources and loads. The differential AC input is 1 V, split in antiphase."""
+    if not 0 <= code <= 15 or int(code) != code:
+        raise SimulationError(f"trim code {code} is not one of 0 to 15")
+    lines = [
+        "xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad",
+        "",
+        f"vsupply vdd 0 {supply:.6g}",
+        f"vreference reference 0 {vcm:.6g}",
+        f"rreference reference vcm {REFERENCE_RESISTANCE}",
+        f"ibias vdd ibias {bias_current(temperature):.6e}",
+    ]
+
+    # trim code
+    for bit in (3, 2, 1, 0):
+        rail = "vdd" if int(code) >> bit & 1 else "0"
+        lines.append(f"rtrim{bit} trim{bit} {rail} {TRIM_RESISTANCE}")
+
+    # input sources in antiphase
+    for side, sign, phase in (("p", 1, 0), ("n", -1, 180)):
+        node = f"source{side}"
+        for number, tone in enumerate(tones, 1):
+            lower = f"tone{number}{side}"
+            lines.append(f"vtone{number}{side} {node} {lower} dc 0 sin(0 {sign * tone.amplitude / 2:.9e} {tone.frequency:.9g})")
+            node = lower
+        lines.append(f"vcommon{side} {node} 0 dc {vcm:.6g} ac 0.5 {phase}")
+        lines.append(f"rinput{side} source{side} in{side} {INPUT_RESISTANCE}")
+
+    # sampling capacitors of the converter
+    lines += [f"cloadp outp 0 {LOAD_CAPACITANCE}", f"cloadn outn 0 {LOAD_CAPACITANCE}"]
+    return "\n".join(lines)
+
+
+def deck(setup, title, circuit_text, temperature, control, options="", extra=()):
+    """A whole deck. The last .temp and .options win over the header's, so they follow its include."""
+    lines = [
+        f"* {title}",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        f'.include "{setup.filter}"',
+        *(f'.include "{path}"' for path in extra),
+        f".temp {temperature:g}",
+    ]
+    if options:
+        lines.append(f".options {options}")
+    lines += ["", circuit_text, "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    lines += [*control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(folder, name, text, temperature, outputs):
+    """Run one deck with ngspice in folder, and return its log. Any sign of a failed run raises."""
+    folder = Path(folder)
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    deck_path.write_text(text)
+
+    # Under signoff its own start-up file comes through SPICE_USERINIT_DIR. Elsewhere the kit's sits beside the deck.
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    if not environment.get("SPICE_USERINIT_DIR"):
+        start = Path(environment.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+        if not start.is_file():
+            raise SimulationError(f"{start} is missing, so ngspice would run without the kit's device models")
+        shutil.copyfile(start, folder / ".spiceinit")
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on the path")
+    with open(log_path, "w") as log:
+        try:
+            done = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                  stdout=log, stderr=subprocess.STDOUT, timeout=TIME_LIMIT)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"ngspice had not finished after {TIME_LIMIT} s; see {log_path}") from None
+    text = log_path.read_text(errors="replace")
+
+    if errors := [line.strip() for line in text.splitlines() if ERRORS.search(line)]:
+        raise SimulationError(f"ngspice reported '{errors[0]}'; see {log_path}")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode}; see {log_path}")
+    temperatures = {float(value) for value in TEMPERATURE.findall(text)}
+    if not temperatures:
+        raise SimulationError(f"ngspice ran no analysis; see {log_path}")
+    if any(abs(value - temperature) > 1e-6 for value in temperatures):
+        raise SimulationError(f"ngspice ran at {sorted(temperatures)} C, not {temperature:g} C; see {log_path}")
+    if missing := [output for output in outputs if not (folder / output).is_file()]:
+        raise SimulationError(f"ngspice wrote no {' '.join(missing)}; see {log_path}")
+    return text
+
+
+def ac_response(setup, code, supply, temperature, name):
+    """Differential response of the filter, outp - outn over the differential source, from 1 Hz to 10 kHz."""
+    control = ["save outp outn sourcep sourcen", "op", "ac dec 50 1 10k", f"wrdata {name}.txt v(outp) v(outn) v(sourcep) v(sourcen)"]
+    text = deck(setup, f"ac response of {setup} at code {code}, {supply:g} V, {temperature:g} C",
+                circuit(setup.vcm, code, supply, temperature), temperature, control)
+    run(setup.folder, name, text, temperature, [f"{name}.txt"])
+
+    columns = measure.read_wrdata(setup.folder / f"{name}.txt")
+    frequency = measure.column(columns, "frequency").real
+    if frequency[0] > 1.0001 or frequency[-1] < 9999:
+        raise SimulationError(f"{name}.txt holds {frequency[0]:g} Hz to {frequency[-1]:g} Hz, not the whole sweep")
+    output = measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)")
+    source = measure.column(columns, "v(sourcep)") - measure.column(columns, "v(sourcen)")
+    return frequency, output / source
+
+
+def nodeset(setup, circuit_text, name):
+    """A .nodeset file with every node voltage of the operating point, solved at the default tolerances.
+
+    At the tolerances of the THD transients ngspice's own operating point fails on this circuit and falls back
+    to a transient one far from the real state. Started from this solution it converges at once.
+    """
+    text = deck(setup, f"operating point of {setup} for {name}", circuit_text, setup.temperature, ["op", "print all"])
+    log = run(setup.folder, f"{name}_op", text, setup.temperature, [])
+    voltages = [(node, value) for node, value in NODE_VOLTAGE.findall(log) if not node.startswith("n.")]
+    if not any(node == "outp" for node, _ in voltages):
+        raise SimulationError(f"the operating point printed no voltage at outp; see {name}_op.log")
+    path = setup.folder / f"{name}_nodeset.spice"
+    path.write_text("".join(f".nodeset v({node})={value}\n" for node, value in voltages))
+    return path
+
+
+def transient(setup, code, tones, stop, name):
+    """A transient from the operating point at the run's supply and temperature. Returns time, output and source."""
+    circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones)
+    start = nodeset(setup, circuit_text, name)
+    control = ["save outp outn sourcep sourcen", f"tran {MAX_STEP} {stop:.9g} 0 {MAX_STEP}",
+               f"wrdata {name}.txt v(outp) v(outn) v(sourcep) v(sourcen)"]
+    text = deck(setup, f"transient of {setup} at code {code}, {setup.supply:g} V, {setup.temperature:g} C",
+                circuit_text, setup.temperature, control, TRANSIENT_OPTIONS, [start])
+    run(setup.folder, name, text, setup.temperature, [f"{name}.txt"])
+
+    columns = measure.read_wrdata(setup.folder / f"{name}.txt")
+    time = measure.column(columns, "time")
+    if time[-1] < stop * (1 - 1e-9):
+        raise SimulationError(f"{name}.txt ends at {time[-1]:g} s, before {stop:g} s")
+    output = measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)")
+    source = measure.column(columns, "v(sourcep)") - measure.column(columns, "v(sourcen)")
+    return time, output, source

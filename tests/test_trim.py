@@ -1,0 +1,129 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from benches import measure, spice, trim
+
+CASES = Path(__file__).parent / "cases"
+
+
+def table(scale=150.0):
+    """f3db against code for a capacitance of 0.75 + code/30 of nominal: monotonic and falling."""
+    return {code: scale / (0.75 + code / 30) for code in range(16)}
+
+
+def counted(frequencies):
+    asked = []
+
+    def f3db_of(code):
+        asked.append(code)
+        return frequencies[code]
+
+    return f3db_of, asked
+
+
+@pytest.mark.parametrize("scale", [100.0, 120.0, 139.0, 150.0, 151.3, 165.0, 180.0, 199.0, 230.0])
+def test_search_finds_the_nearest_code(scale):
+    frequencies = table(scale)
+    f3db_of, asked = counted(frequencies)
+    code, known = trim.nearest_code(f3db_of)
+    assert code == min(frequencies, key=lambda one: abs(frequencies[one] - 150))
+    assert len(asked) <= 6 and len(set(asked)) == len(asked)
+    assert known == {one: frequencies[one] for one in asked}
+
+
+def test_search_takes_the_nearer_neighbour_on_either_side():
+    below = table() | {7: 151.0, 8: 147.0}
+    assert trim.nearest_code(counted(below)[0])[0] == 7
+    above = table() | {7: 153.0, 8: 149.0}
+    assert trim.nearest_code(counted(above)[0])[0] == 8
+    tie = table() | {7: 152.0, 8: 148.0}
+    assert trim.nearest_code(counted(tie)[0])[0] == 7
+
+
+def test_search_stops_at_the_ends():
+    assert trim.nearest_code(counted(table(300.0))[0])[0] == 15
+    assert trim.nearest_code(counted(table(80.0))[0])[0] == 0
+
+
+def test_search_refuses_a_frequency_that_rises_with_the_code():
+    rising = {code: 100.0 + 5 * code for code in range(16)}
+    with pytest.raises(trim.SearchError, match="does not fall"):
+        trim.nearest_code(counted(rising)[0])
+    flat = {code: 150.0 for code in range(16)}
+    with pytest.raises(trim.SearchError):
+        trim.nearest_code(counted(flat)[0])
+
+
+def test_bias_current_is_proportional_to_absolute_temperature():
+    assert spice.bias_current(27) == pytest.approx(10e-9, rel=1e-12)
+    assert spice.bias_current(70) == pytest.approx(10e-9 * 343.15 / 300.15, rel=1e-12)
+    assert spice.bias_current(-273.15) == 0
+
+
+def test_circuit_sets_the_code_supply_and_sources():
+    text = spice.circuit(0.5, 5, 0.9, 70, [spice.Tone(20, 0.1), spice.Tone(1500, 0.05)])
+    rails = dict(re.findall(r"(?m)^rtrim\d (trim\d) (\S+) 10k$", text))
+    assert rails == {"trim3": "0", "trim2": "vdd", "trim1": "0", "trim0": "vdd"}
+    assert re.search(r"(?m)^vsupply vdd 0 0\.9$", text)
+    assert re.search(r"(?m)^ibias vdd ibias 1\.143262e-08$", text)
+    assert re.search(r"(?m)^vtone1p sourcep tone1p dc 0 sin\(0 5\.0+e-02 20\)$", text)
+    assert re.search(r"(?m)^vtone1n sourcen tone1n dc 0 sin\(0 -5\.0+e-02 20\)$", text)
+    assert re.search(r"(?m)^vtone2p tone1p tone2p dc 0 sin\(0 2\.50+e-02 1500\)$", text)
+    assert re.search(r"(?m)^vcommonp tone2p 0 dc 0\.5 ac 0\.5 0$", text)
+    assert re.search(r"(?m)^vcommonn tone2n 0 dc 0\.5 ac 0\.5 180$", text)
+    assert re.search(r"(?m)^rinputp sourcep inp 10k$", text) and re.search(r"(?m)^cloadn outn 0 2p$", text)
+    with pytest.raises(spice.SimulationError):
+        spice.circuit(0.5, 16, 1.0, 27)
+
+
+def test_setup_needs_signoff():
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
+        spice.setup({"SIGNOFF_VDD": "1.0"})
+
+
+def test_deck_overrides_the_header_after_including_it(tmp_path):
+    folder = tmp_path
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* empty\n")
+    (folder / "cells").mkdir()
+    (folder / "cells" / "durabiquad.spice").write_text("* empty\n")
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.1", "SIGNOFF_TEMP": "70",
+                   "SIGNOFF_VCM": "0.5", "SIGNOFF_HEADER": str(folder / "header.spice"),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder)}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(folder)
+        setup = spice.setup(environment)
+    assert (setup.supply, setup.temperature) == (1.1, 70.0)
+    lines = spice.deck(setup, "check", "", 27, ["op"], spice.TRANSIENT_OPTIONS).split("\n")
+    header = lines.index(f'.include "{folder / "header.spice"}"')
+    assert header < lines.index(".temp 27") and header < lines.index(".options " + spice.TRANSIENT_OPTIONS)
+    assert "set num_threads=1" in lines
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    return tmp_path
+
+
+def test_run_returns_what_ngspice_wrote(kit):
+    spice.run(kit, "nmos", (CASES / "nmos.sp").read_text(), 27, ["nmos.txt"])
+    columns = measure.read_wrdata(kit / "nmos.txt")
+    current = -columns["i(vd)"]
+    assert len(current) == 11 and current[-1] > current[1] > 1e-7
+
+
+def test_run_fails_on_a_bad_deck(kit):
+    text = (CASES / "nmos.sp").read_text()
+    with pytest.raises(spice.SimulationError, match="ngspice reported"):
+        spice.run(kit, "wrong", text.replace("sg13_lv_nmos", "sg13_lv_nmox"), 27, ["nmos.txt"])
+
+
+def test_run_fails_at_another_temperature_or_without_output(kit):
+    text = (CASES / "nmos.sp").read_text()
+    with pytest.raises(spice.SimulationError, match="not 70 C"):
+        spice.run(kit, "nmos", text, 70, ["nmos.txt"])
+    with pytest.raises(spice.SimulationError, match="wrote no other.txt"):
+        spice.run(kit, "nmos", text, 27, ["other.txt"])
