@@ -8,7 +8,8 @@ vsupply vdd 0 {vdd}
 vcommon common 0 {vcm}
 
 * node x, code 0
-xx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 sensepx0 sensenx0 outpx0 outnx0 vcmx0 ibiasx0 0 0 0 0 vdd 0 durabiquad_core
+xx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 sensepx0 sensenx0 outpx0 outnx0 vcmx0 ibiasx0 trimx0 trimx0 trimx0 trimx0 vdd 0 durabiquad_core
+rtrimx0 trimx0 0 10k
 vinjectpx0 sensepx0 xpx0 dc 0 ac 1
 vinjectnx0 sensenx0 xnx0 dc 0 ac 1
 rreferencex0 common vcmx0 1meg
@@ -31,7 +32,8 @@ cloadpx15 outpx15 0 2p
 cloadnx15 outnx15 0 2p
 
 * node y, code 0
-xy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 xpy0 xny0 sensepy0 senseny0 vcmy0 ibiasy0 0 0 0 0 vdd 0 durabiquad_core
+xy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 xpy0 xny0 sensepy0 senseny0 vcmy0 ibiasy0 trimy0 trimy0 trimy0 trimy0 vdd 0 durabiquad_core
+rtrimy0 trimy0 0 10k
 vinjectpy0 sensepy0 outpy0 dc 0 ac 1
 vinjectny0 senseny0 outny0 dc 0 ac 1
 rreferencey0 common vcmy0 1meg

@@ -89,7 +89,8 @@ A second reading of the plan and the specification later found the start-up case
      - blocks startup
      - Every start is measured against the state that the operating-point start of its code reaches,
        so a start that ends elsewhere never settles and is given the whole 30 ms record. Each start
-       also prints the distance of the final common mode of x and y from vcm.
+       also prints the distance of the final common mode of x and y from vcm. The rail starts hold the
+       nodes with kit transistors and release them, since ``.ic`` does not keep them at the rail.
      - Row startup and the project's row startup_cm (at most 25 mV) at every corner.
        ``tests/test_settle.py`` runs the measurement on a latched start and on a filter that settles
        at 0.40 V.

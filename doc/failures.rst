@@ -75,11 +75,14 @@ Slow start-up at code 15
 ------------------------
 
 Measured against the operating-point state, the starts from a rail at code 15 take 11.4 ms at tt and
-22.0 ms at slow_cold (the low start), against the specification's 10 ms. While a node sits near a rail the
-bulk-driven devices fed from it lose their drain current, so only the common-mode loop's own output
-devices pull the node back, about 1 nA per side into 40 pF at code 15. This is the first recorded attempt
-at the row and it is still open. The fix under study is a larger current from the loop's output devices
-while the common mode is far from vcm, without raising their share at balance.
+22.0 ms at slow_cold (the low start), against the limit of 10 ms. In the records of that run the common
+mode of node x first slews, at about 45 mV/ms at tt and 21 mV/ms at slow_cold, and then settles with a
+time constant of 1.4 ms at tt and 2.1 ms at slow_cold. Both are set by the common-mode loop, whose output
+devices carry only 15% of the output current at balance and 30% at most, and code 15 gives the node its
+largest grounded capacitance. In weak inversion the loop's transconductance follows its current at
+balance, so the sense pairs cannot raise it alone. This is the first recorded attempt at the row and it is
+still open. The fix under study is a larger current from the loop's output devices while the common mode
+is far from vcm, without raising their share at balance.
 
 Half-amplitude check in one mismatch sample
 -------------------------------------------
