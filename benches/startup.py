@@ -14,7 +14,7 @@ STOP = 30e-3
 
 
 def circuit(setup, code, ramps, rail):
-    """The filter at one code with the bench of the other benches. The bias current ramps with the supply."""
+    """The filter at one code, driven and loaded as in the other benches. The bias current ramps with the supply."""
     supply = f"pwl(0 0 {RAMP:g} {setup.supply:.6g})" if ramps else f"{setup.supply:.6g}"
     current = spice.bias_current(setup.temperature)
     bias = f"pwl(0 0 {RAMP:g} {current:.6e})" if ramps else f"{current:.6e}"

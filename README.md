@@ -28,14 +28,15 @@ C(code) = (0.75 + code/30) Cnom, so the code moves the cut-off by plus and minus
 
 The table gives the figures of the filter on the schematic (transistors of the kit, with estimated wire
 loads), from the named runs of the sign-off command. No block is drawn yet, so no figure is extracted and
-none comes from the model.
+none comes from the model. A whole `signoff run signoff/durabiquad.toml` from `make test` on a fresh clone gave
+the same figures, in 13 minutes on 8 cores, and ended in SIGNOFF OPEN.
 
 | Figure | Specification | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | THD, 200 mVpp differential at 20 Hz | at most -46 dB | -76.3 dB | -58.2 dB | -65.9 dB | `signoff sim signoff/durabiquad.toml thd --corner tt`, then `--corner slow_cold,fast_hot --samples 0` |
 | THD, 10 mismatch samples at tt | at most -46 dB | -65.3 to -77.2 dB in 9 samples, one without a figure | | | `signoff sim signoff/durabiquad.toml thd --corner tt` |
 | -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | 147.1 to 148.6 Hz (code 9) | 148.7 to 150.8 Hz (code 6) | 145.6 to 153.1 Hz (code 12) | `signoff sim signoff/durabiquad.toml trim --corner tt,slow_cold,fast_hot` |
-| Output noise, 1 to 150 Hz | at most 300 uVrms | 182 uVrms | 172 uVrms | 201 uVrms | `signoff sim signoff/durabiquad.toml noise --corner tt,slow_cold,fast_hot` |
+| Output noise, 1 to 150 Hz | at most 300 uVrms | 182 uVrms | 172 uVrms | 201 uVrms | `signoff sim signoff/durabiquad.toml noise cmloop --corner tt,slow_cold,fast_hot` |
 | Supply current with the bias branch | at most 1.5 uA at tt | 0.182 uA | | | `signoff sim signoff/durabiquad.toml idd --corner tt` |
 | Output offset, mean and 3 sigma over 30 seeds | within 30 mV | -14.5 to 12.9 mV | | | `signoff sim signoff/durabiquad.toml offset --corner tt` |
 | Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | 88.1 deg | 89.2 deg | 87.8 deg | `signoff sim signoff/durabiquad.toml cmloop --corner tt,slow_cold,fast_hot` |
