@@ -2,34 +2,48 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 from . import measure
 
-LOOPS = [("x", 0, "xpx0", "xnx0", "sensepx0", "sensenx0"), ("x", 15, "xpx15", "xnx15", "sensepx15", "sensenx15"),
-         ("y", 0, "outpy0", "outny0", "sensepy0", "senseny0"), ("y", 15, "outpy15", "outny15", "sensepy15", "senseny15")]
+# name printed, node side, sense side
+FILTER_LOOPS = [("node x, code 0", ("xpx0", "xnx0"), ("sensepx0", "sensenx0")),
+                ("node x, code 15", ("xpx15", "xnx15"), ("sensepx15", "sensenx15")),
+                ("node y, code 0", ("outpy0", "outny0"), ("sensepy0", "senseny0")),
+                ("node y, code 15", ("outpy15", "outny15"), ("sensepy15", "senseny15"))]
 
 
-def margins(path):
-    """Phase margin of each node's common-mode loop at each code, from the injection run's wrdata file."""
+def margin(frequency, loop_gain):
+    """Phase margin in degrees. A loop that feeds back positively at low frequency has 180 degrees more lag
+    than the same loop inverted, so it gets that loop's margin less 180 and prints negative."""
+    loop_gain = numpy.asarray(loop_gain, dtype=complex)
+    if len(loop_gain) and numpy.isfinite(loop_gain[0]) and loop_gain[0].real < 0:
+        return measure.phase_margin(frequency, -loop_gain) - 180
+    return measure.phase_margin(frequency, loop_gain)
+
+
+def margins(path, loops):
+    """Phase margin of each common-mode loop, from an injection run's wrdata file."""
     columns = measure.read_wrdata(path)
     frequency = measure.column(columns, "frequency").real
     found = []
-    for node, code, plus, minus, sense_plus, sense_minus in LOOPS:
-        node_side = measure.column(columns, f"v({plus})") + measure.column(columns, f"v({minus})")
-        sense_side = measure.column(columns, f"v({sense_plus})") + measure.column(columns, f"v({sense_minus})")
-        found.append((node, code, measure.phase_margin(frequency, -node_side / sense_side)))
+    for name, node, sense in loops:
+        node_side = sum(measure.column(columns, f"v({net})") for net in node)
+        sense_side = sum(measure.column(columns, f"v({net})") for net in sense)
+        found.append((name, margin(frequency, -node_side / sense_side)))
     return found
 
 
-def main():
+def report(bench, loops):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        found = margins(folder / "cmloop.txt")
+        found = margins(folder / f"{bench}.txt", loops)
     except measure.MeasurementError as error:
-        sys.exit(f"cmloop bench failed: {error}")
-    for node, code, margin in found:
-        print(f"* node {node}, code {code}")
-        print(f"pm_deg = {margin:.4g}")
+        sys.exit(f"{bench} bench failed: {error}")
+    for name, value in found:
+        print(f"* {name}")
+        print(f"pm_deg = {value:.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    report("cmloop", FILTER_LOOPS)

@@ -6,14 +6,14 @@ from . import measure, spice, trim
 PASS_HZ = 20.0
 STOP_HZ = 1500.0
 AMPLITUDE = 0.05
-SETTLING_PERIODS = 1
+SETTLING = 20e-3
 PERIODS = 4
 
 
 def figures(setup, code, name="two_tones"):
     """Passband gain at 20 Hz and the 20 Hz output over the 1.5 kHz output, both in dB, from one transient."""
-    start = SETTLING_PERIODS / PASS_HZ
-    stop = (SETTLING_PERIODS + PERIODS) / PASS_HZ
+    start = SETTLING
+    stop = SETTLING + PERIODS / PASS_HZ
     tones = [spice.Tone(PASS_HZ, AMPLITUDE), spice.Tone(STOP_HZ, AMPLITUDE)]
     time, output, source = spice.transient(setup, code, tones, stop, name)
 

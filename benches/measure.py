@@ -268,3 +268,19 @@ def settle_time(time, signal, target, band):
     error = numpy.abs(signal[last:last + 2] - target)
     share = (error[0] - band) / (error[0] - error[1])
     return float(time[last] + share * (time[last + 1] - time[last]))
+
+
+def common_mode(time, positive, negative, reference, frequency, start, periods):
+    """Peak of the common mode's tone at twice frequency, and the common mode's largest distance from reference,
+    both over whole periods of frequency after start. The common mode is the mean of the two sides."""
+    time = numpy.asarray(time, dtype=float)
+    positive = numpy.asarray(positive, dtype=float)
+    negative = numpy.asarray(negative, dtype=float)
+    if positive.shape != time.shape or negative.shape != time.shape:
+        raise MeasurementError("time and the two sides need the same length")
+    if not numpy.isfinite(reference):
+        raise MeasurementError("the reference is not finite")
+    common = (positive + negative) / 2
+    ripple = tone_amplitude(time, common, frequency, start, periods, 2 * frequency)
+    window = (time >= start) & (time <= start + periods / frequency)
+    return ripple, float(numpy.max(numpy.abs(common[window] - reference)))

@@ -14,7 +14,7 @@ TRIM_RESISTANCE = "10k"
 BIAS_CURRENT = 10e-9
 BIAS_KELVIN = 300.15
 MAX_STEP = "25u"
-TRANSIENT_OPTIONS = "reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-18 method=gear"
+TRANSIENT_OPTIONS = "reltol=1e-5 abstol=1e-14 vntol=1e-9 chgtol=1e-18 method=gear"
 
 ERRORS = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -97,8 +97,11 @@ class Tone:
     amplitude: float  # differential peak, at the source side of the input resistors
 
 
-def circuit(vcm, code, supply, temperature, tones=()):
-    """The filter with its sources and loads. The differential AC input is 1 V, split in antiphase."""
+def circuit(vcm, code, supply, temperature, tones=(), switched=False):
+    """The filter with its sources and loads. The differential AC input is 1 V, split in antiphase.
+
+    With switched, each trim pin is driven through its resistor by a source vtrimN, so that a search can alter the code.
+    """
     if not 0 <= code <= 15 or int(code) != code:
         raise SimulationError(f"trim code {code} is not one of 0 to 15")
     lines = [
@@ -112,8 +115,12 @@ def circuit(vcm, code, supply, temperature, tones=()):
 
     # trim code
     for bit in (3, 2, 1, 0):
-        rail = "vdd" if int(code) >> bit & 1 else "0"
-        lines.append(f"rtrim{bit} trim{bit} {rail} {TRIM_RESISTANCE}")
+        if switched:
+            lines.append(f"vtrim{bit} level{bit} 0 {supply if int(code) >> bit & 1 else 0:.6g}")
+            lines.append(f"rtrim{bit} trim{bit} level{bit} {TRIM_RESISTANCE}")
+        else:
+            rail = "vdd" if int(code) >> bit & 1 else "0"
+            lines.append(f"rtrim{bit} trim{bit} {rail} {TRIM_RESISTANCE}")
 
     # input sources in antiphase
     for side, sign, phase in (("p", 1, 0), ("n", -1, 180)):
@@ -194,20 +201,25 @@ def ac_response(setup, code, supply, temperature, name):
     text = deck(setup, f"ac response of {setup} at code {code}, {supply:g} V, {temperature:g} C",
                 circuit(setup.vcm, code, supply, temperature), temperature, control)
     run(setup.folder, name, text, temperature, [f"{name}.txt"])
+    return read_response(setup.folder / f"{name}.txt")
 
-    columns = measure.read_wrdata(setup.folder / f"{name}.txt")
+
+def read_response(path):
+    """Frequency and differential response from a wrdata file of v(outp) v(outn) v(sourcep) v(sourcen)."""
+    columns = measure.read_wrdata(path)
     frequency = measure.column(columns, "frequency").real
     if frequency[0] > 1.0001 or frequency[-1] < 9999:
-        raise SimulationError(f"{name}.txt holds {frequency[0]:g} Hz to {frequency[-1]:g} Hz, not the whole sweep")
+        raise SimulationError(f"{Path(path).name} holds {frequency[0]:g} Hz to {frequency[-1]:g} Hz, not the whole sweep")
     output = measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)")
     source = measure.column(columns, "v(sourcep)") - measure.column(columns, "v(sourcen)")
     return frequency, output / source
 
 
-def nodeset(setup, circuit_text, name):
-    """A .nodeset file with every node voltage of the operating point, solved at the default tolerances.
+def nodeset(setup, circuit_text, name, card=".nodeset"):
+    """A file of .nodeset (or .ic) lines with every node voltage of the operating point, solved at the default
+    tolerances.
 
-    At the tolerances of the THD transients ngspice's own operating point fails on this circuit and falls back
+    At the tolerances of the transients ngspice's own operating point fails on this circuit and falls back
     to a transient one far from the real state. Started from this solution it converges at once.
     """
     text = deck(setup, f"operating point of {setup} for {name}", circuit_text, setup.temperature, ["op", "print all"])
@@ -215,25 +227,36 @@ def nodeset(setup, circuit_text, name):
     voltages = [(node, value) for node, value in NODE_VOLTAGE.findall(log) if not node.startswith("n.")]
     if not any(node == "outp" for node, _ in voltages):
         raise SimulationError(f"the operating point printed no voltage at outp; see {name}_op.log")
-    path = setup.folder / f"{name}_nodeset.spice"
-    path.write_text("".join(f".nodeset v({node})={value}\n" for node, value in voltages))
+    path = setup.folder / f"{name}_{card.lstrip('.')}.spice"
+    path.write_text("".join(f"{card} v({node})={value}\n" for node, value in voltages))
     return path
 
 
-def transient(setup, code, tones, stop, name):
-    """A transient from the operating point at the run's supply and temperature. Returns time, output and source."""
+def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), held=False):
+    """A transient from the operating point at the run's supply and temperature.
+
+    Returns time and {node: voltage} for the output and source nodes and the named ones, in lower case.
+    Below reltol 4e-6 the operating point fails even from a .nodeset, so held gives every node an .ic of the
+    default-tolerance solution instead. ngspice holds the nodes there while it solves the operating point, and
+    lets them go at the start of the transient (no uic, which would leave the models' inner nodes at 0 V).
+    """
     circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones)
-    start = nodeset(setup, circuit_text, name)
-    control = ["save outp outn sourcep sourcen", f"tran {MAX_STEP} {stop:.9g} 0 {MAX_STEP}",
-               f"wrdata {name}.txt v(outp) v(outn) v(sourcep) v(sourcen)"]
+    start = nodeset(setup, circuit_text, name, ".ic" if held else ".nodeset")
+    wanted = list(dict.fromkeys(["outp", "outn", "sourcep", "sourcen", *(node.lower() for node in nodes)]))
+    control = [f"save {' '.join(wanted)}", f"tran {MAX_STEP} {stop:.9g} 0 {MAX_STEP}",
+               f"wrdata {name}.txt {' '.join(f'v({node})' for node in wanted)}"]
     text = deck(setup, f"transient of {setup} at code {code}, {setup.supply:g} V, {setup.temperature:g} C",
-                circuit_text, setup.temperature, control, TRANSIENT_OPTIONS, [start])
+                circuit_text, setup.temperature, control, options, [start])
     run(setup.folder, name, text, setup.temperature, [f"{name}.txt"])
 
     columns = measure.read_wrdata(setup.folder / f"{name}.txt")
     time = measure.column(columns, "time")
     if time[-1] < stop * (1 - 1e-9):
         raise SimulationError(f"{name}.txt ends at {time[-1]:g} s, before {stop:g} s")
-    output = measure.column(columns, "v(outp)") - measure.column(columns, "v(outn)")
-    source = measure.column(columns, "v(sourcep)") - measure.column(columns, "v(sourcen)")
-    return time, output, source
+    return time, {node: measure.column(columns, f"v({node})") for node in wanted}
+
+
+def transient(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, held=False):
+    """Time, differential output and differential source of a transient from the operating point."""
+    time, traces = record(setup, code, tones, stop, name, options, held=held)
+    return time, traces["outp"] - traces["outn"], traces["sourcep"] - traces["sourcen"]

@@ -47,12 +47,73 @@ def nearest_code(f3db_of, target=TARGET_HZ, codes=CODES):
     return best, known
 
 
+def search_control(supply, target=TARGET_HZ, codes=CODES, name="search"):
+    """ngspice control lines that run the binary search of nearest_code in one deck, and the two codes it ends on.
+
+    Each code's response goes to NAME_codeN.txt. The deck steers the search with its own measure of the -3 dB
+    frequency, interpolated in linear frequency, while the choice is made from the files with measure.f3db.
+    The two agree except where a code lies within a fraction of a hertz of the target.
+    """
+    bits = codes.bit_length() - 1
+    if codes != 1 << bits:
+        raise SearchError(f"a search over {codes} codes needs a power of two")
+
+    def measured():
+        lines = []
+        for bit in reversed(range(bits)):
+            lines.append(f"let level = {supply:.6g} * (floor(code / {1 << bit}) - 2 * floor(code / {2 << bit}))")
+            lines.append(f"alter vtrim{bit} dc = $&level")
+        lines += ["op", "ac dec 50 1 10k", f"wrdata {name}_code{{$&code}}.txt v(outp) v(outn) v(sourcep) v(sourcen)",
+                  "let gain = mag((v(outp) - v(outn)) / (v(sourcep) - v(sourcen)))", "let edge = gain[0] / sqrt(2)",
+                  "meas ac f3db when gain = $&edge fall = 1", "let known[code] = 1"]
+        return ["  " + line for line in lines]
+
+    # Scalars made before the first analysis live in the constants plot, which destroy all keeps. The measure
+    # lives in the plot of its analysis, so it is read before that plot is destroyed.
+    lines = ["let low = 0", f"let high = {codes - 1}", "let code = 0", "let level = 0", f"let known = vector({codes}) * 0"]
+    lines += ["while high - low > 1", "  let code = floor((low + high) / 2)", *measured(),
+              f"  if f3db >= {target:.9g}", "    let low = code", "  else", "    let high = code", "  end", "  destroy all", "end"]
+    for end in ("low", "high"):
+        lines += [f"if known[{end}] = 0", f"  let code = {end}", *measured(), "  destroy all", "end"]
+    return lines
+
+
+def searched(setup, name="search"):
+    """{code: -3 dB frequency} of the codes that the search in one deck ran, at 1.0 V and 27 C."""
+    for old in setup.folder.glob(f"{name}_code*.txt"):
+        old.unlink()
+    circuit_text = spice.circuit(setup.vcm, 0, SEARCH_SUPPLY, SEARCH_TEMPERATURE, switched=True)
+    text = spice.deck(setup, f"trim search of {setup} at {SEARCH_SUPPLY:g} V, {SEARCH_TEMPERATURE:g} C", circuit_text,
+                      SEARCH_TEMPERATURE, search_control(SEARCH_SUPPLY, name=name))
+    spice.run(setup.folder, name, text, SEARCH_TEMPERATURE, [])
+
+    found = {}
+    for path in setup.folder.glob(f"{name}_code*.txt"):
+        code = int(path.stem.removeprefix(f"{name}_code"))
+        found[code] = measure.f3db(*spice.read_response(path))
+    if not found:
+        raise SearchError(f"the search deck wrote no response; see {name}.log")
+    return found
+
+
+def single(setup, code):
+    """The -3 dB frequency of one code at 1.0 V and 27 C, in a deck of its own."""
+    frequency, response = spice.ac_response(setup, code, SEARCH_SUPPLY, SEARCH_TEMPERATURE, f"single_code{code:02d}")
+    return measure.f3db(frequency, response)
+
+
 def choose_code(setup):
-    """The code for this process corner, searched at 1.0 V and 27 C whatever the run's supply and temperature."""
+    """The code for this process corner, searched at 1.0 V and 27 C whatever the run's supply and temperature.
+
+    The codes come from one deck. A code that the deck's search did not run, because its measure steered
+    another way than measure.f3db would, gets a deck of its own.
+    """
+    found = searched(setup)
 
     def f3db_of(code):
-        frequency, response = spice.ac_response(setup, code, SEARCH_SUPPLY, SEARCH_TEMPERATURE, f"search_code{code:02d}")
-        return measure.f3db(frequency, response)
+        if code not in found:
+            found[code] = single(setup, code)
+        return found[code]
 
     code, _ = nearest_code(f3db_of)
     return code

@@ -94,3 +94,110 @@ A second reading of the plan and the specification later found the start-up case
      - Row startup and the project's row startup_cm (at most 25 mV) at every corner.
        ``tests/test_settle.py`` runs the measurement on a latched start and on a filter that settles
        at 0.40 V.
+
+Review of the first filter
+--------------------------
+
+The netlists, operating points and records of a whole sign-off run of the first filter were then read by
+a reviewer who had no part in the design. Three of its findings concern the filter, and one the model,
+which is not built yet (its fit must cover both sides of x and y, since the common-mode path below carries
+most of the third harmonic at slow_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The common-mode loop's pairs sat off balance by the share of output current that they supplied
+       (the vcm halves carried 0.63 of the tail current at slow_cold, 0.49 at tt, 0.43 at fast_hot). They
+       rectified the swing into a 40 Hz common-mode ripple of 6.4, 0.54 and 2.3 mV, which the bulk-driven
+       inputs turned into third harmonic of -58.3, -76.5 and -65.9 dB. The same loop could source only its
+       balance share beyond balance, so start-up was missed (22.0 ms at slow_cold).
+     - risks thd, blocks startup
+     - Common-mode tails made of unit copies of the output branch, a partially cross-coupled pMOS load,
+       and 40% of the output current supplied by the loop (``cells/ota.spice``). The change was
+       reviewed before it was built (next table).
+     - Rows thd, startup, startup_cm and cm_pm at every corner, the project's row signal_cm (at most
+       25 mV under the full signal), the 40 Hz ripple printed by the thd bench, the balance share at
+       the crossings (``make crossings``).
+   * - 11
+     - One mismatch sample of thd carried a solver floor. Harmonics 4 and 7 rose when the drive was
+       halved, and H2 held about 2.7 uV in quadrature, about reltol times 0.5 V.
+     - blocks thd_mismatch
+     - reltol 1e-6 in the THD transients, a floor estimated for each harmonic from its own slope and
+       printed, 20 ms of settling and a two-period half-level record.
+     - Row thd_mismatch, every sample with a figure. ``tests/test_thd.py``.
+   * - 12
+     - A diode-connected self-cascode cannot be fixed by its ratio. At fast_hot the load diode's gate sat
+       at 58.6 mV, its rail device at 56.3 mV, and the copies carried 1.16 times the diode current.
+     - risks f3db, gain, offset
+     - Rail devices of lower W/L at the same gate area, ratio 200 in every self-cascode of the OTA and
+       the bias bank.
+     - The project's rows headroom (least VDS over 4 kT/q, at least 1) and well_forward (at most
+       150 mV) from the extremes of the full-swing record, at every corner. ``tests/test_headroom.py``.
+
+Review of the new common-mode loop
+----------------------------------
+
+Before the new common-mode loop was built into the filter, a reviewer who had no part in it was given only
+the specification, the plan and the proposed loop (diode loads with cross-coupled devices of 0.6 their
+size, 0.3 of the output current from the loop, output devices 0.21 of a diode by width). The reviewer
+worked the balance share, the pairs' range, headroom, start-up and stability through schematic decks at
+the corners and crossings. The loop was then changed as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The loop could only turn its outputs off, so an OTA sank 0.3 of the branch current. Released from
+       1.1 V at code 15 with cap wcs, node x came within 10 mV in 9.11 ms at ss, 1.1 V and 0 C and
+       9.23 ms at ff, 1.1 V and 0 C, and in 9.85 ms with the crossed mirror at a 3 sigma ratio of 0.725.
+     - risks startup
+     - The crossed mirrors copy 0.6 and the loop supplies 0.4 of the output current, so turning it off
+       sinks 0.4. A push-pull output stage was not built.
+     - Row startup at every corner, and the start from the high rail at the crossings
+       (``make crossings``).
+   * - 14
+     - The output devices of the loop (1.05 um wide) copied a 5 um diode with a ratio that moved with
+       the corner (0.236 at ss and 0 C, 0.281 at ff and 0 C), which alone spread the balance share from
+       0.4835 to 0.5011, two thirds of the allowance.
+     - minor
+     - Diode, cross-coupled and output devices are six, four and two fingers of 0.5 um, so each ratio is
+       a count of fingers, and the cross-coupled device is 2/3 of the diode. The balance share is now
+       0.494 to 0.496 at ss, tt and ff in the operating point at code 8.
+     - The balance share at every crossing (``make crossings``). The layout draws each finger
+       alike, common-centroid.
+   * - 15
+     - One OTA with its loop, solved by .op at abstol 1e-16, reltol 1e-6 and vntol 1e-9, failed gmin
+       and source stepping and returned a false state with the outputs at 1.1 mV at tt, or nan at ss,
+       1.1 V and 0 C. It converges at abstol 1e-15 and reltol 1e-5.
+     - risks the model's sweeps
+     - The transient benches already solve the operating point at the default tolerances and hand it
+       to the tight run as a nodeset. The model's sweeps are to start from a converged operating point
+       and refuse one whose bias diode is not near 10 nA.
+     - The thd bench's nodeset and its swing check. The model's sweeps are pending.
+   * - 16
+     - With a 3 sigma offset of 3.7 mV between the two OTAs on node y at ff and 0 C, their balance
+       shares moved apart to 0.468 and 0.499, so one OTA's pairs broke the 0.05 bound. The node's
+       ripple (916 uV) and third harmonic (-64.5 dB) did not move, since they follow the mean share of
+       the two loops.
+     - minor
+     - None. The bound is met at every corner, and the mismatch case is covered by its effect.
+     - Row thd_mismatch and the 40 Hz ripple printed by the thd bench.
+
+The reviewer's cases that passed: the loop's tails followed the output branch within 1% at nine corners,
+every device kept 0.13 V or more across the excursions of start-up, the worst phase margin was 70.9 degrees
+(node y, code 0, ff, 1.1 V, 70 C), the low-rail and supply-ramp starts settled in 3.6 ms at most, and the
+cross-coupled load showed no second state or hysteresis with a 10% skew between its devices. The 40 Hz ripple
+was 245 uV at tt, giving third harmonic of -80 dB on node x.

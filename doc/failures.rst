@@ -27,13 +27,20 @@ size the final common mode of x and y lies within 15.5 mV of vcm at the three co
 Self-cascode rail devices below 4 kT/q
 --------------------------------------
 
-The rail device of each nMOS self-cascode load should keep a drain-source voltage of 4 kT/q, 103 mV at
-27 C, so that it is saturated. In the operating point of the filter at tt (lowpass bench at 27 C) the diode
-side sits at 89 mV and the copies at 116 to 118 mV. The copies therefore carry about 2% more current than
-the diode. The error is the same on both sides, so it moves the common mode, which the loop corrects, and
-not the offset, but it also lowers the output resistance of the loads. The cause is the W/L ratio of 50
-between the upper and the rail device, which is too small at this current. This is still open: the ratio
-is to be raised and checked at the slow and cold corner.
+The rail device of each nMOS self-cascode load should keep a drain-source voltage of 4 kT/q (94 mV at 0 C,
+118 mV at 70 C), so that it is saturated like the rail devices of its copies. In the first filter at fast_hot
+the load diode's gate sat at 58.6 mV, its rail device at 56.3 mV and its upper device at 2.3 mV, and the gate
+diode of the input devices at 91.9 mV and 7.1 mV. The copies, whose taps reached 140 mV, then carried 1.16
+times the diode current, against 1.02 times at tt. An earlier version of this note proposed a larger ratio
+between the upper and the rail device. That cannot work: in a diode-connected self-cascode the tap stays
+below the diode's gate voltage whatever the ratio, so the ratio alone reaches at most about 59 mV there.
+The cause is the rail device's W/L, which let the gate sit only two thermal voltages above ground at ff
+and 70 C. The rail devices now have lower W/L at about the same gate area (1/400 for the nMOS unit of
+the loads, copies and common-mode tails, 1/100 for the gate diode), and every upper device has 200 times
+its rail device's W/L. The bias bank keeps its rail devices and gets the same ratio of 200. Over the
+full-swing record of the thd bench with the extracted OTA, the least VDS of a device meant to be saturated
+is then 1.20 times 4 kT/q (113 mV) at slow_cold, 1.33 (138 mV) at tt and 1.24 (146 mV) at fast_hot.
+The project's row headroom holds every device meant to be saturated to 4 kT/q over a full-swing record.
 
 Forced-output DC sweeps of the OTA
 ----------------------------------
@@ -74,22 +81,111 @@ integrating node moves its common mode by tenths of a volt.
 Slow start-up at code 15
 ------------------------
 
-Measured against the operating-point state, the starts from a rail at code 15 take 11.4 ms at tt and
-22.0 ms at slow_cold (the low start), against the limit of 10 ms. In the records of that run the common
-mode of node x first slews, at about 45 mV/ms at tt and 21 mV/ms at slow_cold, and then settles with a
-time constant of 1.4 ms at tt and 2.1 ms at slow_cold. Both are set by the common-mode loop, whose output
-devices carry only 15% of the output current at balance and 30% at most, and code 15 gives the node its
-largest grounded capacitance. In weak inversion the loop's transconductance follows its current at
-balance, so the sense pairs cannot raise it alone. This is the first recorded attempt at the row and it is
-still open. The fix under study is a larger current from the loop's output devices while the common mode
-is far from vcm, without raising their share at balance.
+Measured against the operating-point state, the starts from a rail at code 15 took 11.4 ms at tt and
+22.0 ms at slow_cold (the low start), against the limit of 10 ms. The common mode of node x first slewed,
+at about 45 mV/ms at tt and 21 mV/ms at slow_cold, and then settled with a time constant of 1.4 ms at tt
+and 2.1 ms at slow_cold. Both were set by the first common-mode loop, whose output devices carried only
+15% of the output current at balance and 30% at most, and code 15 gives the node its largest grounded
+capacitance. The redesigned loop (see the next note) supplies 40% of the output current at balance, up
+to about 1.2 times the branch current with its pairs fully steered, and turning it off sinks 40%. Its
+loop gain is also higher. The worst start now settles in 4.1 ms at slow_cold, 4.4 ms at tt and 4.7 ms at
+fast_hot with the extracted OTA (startup bench), and in 6.3 ms at the crossing of ss, 1.1 V and 0 C on
+the schematic (``make crossings``).
 
-Half-amplitude check in one mismatch sample
--------------------------------------------
+Common-mode loop off balance
+----------------------------
 
-In sample 9 of the mismatch run at tt the second harmonic, which mismatch brings in, fell from -74.2 dB to
--79.0 dB between full and half swing, and the third from -77.4 dB to -86.5 dB. THD therefore fell by
-4.8 dB, less than the 5 dB that the thd bench asks before it trusts the result, and the sample gives no
-figure. Both harmonics do fall with the level, so this is not a numerical floor, but the check stands as
-the plan gives it. A second harmonic can fall by at most 6 dB per halving, which leaves the check little
-room where mismatch makes it dominant. The row stays open.
+The first common-mode loop had plain diode loads, so its pairs had to move off balance by the share of
+output current that they supplied. That share depended on the corner through the narrow tail devices of
+the loop and the self-cascode headroom of the copies, and the vcm halves carried 0.63 of the tail current
+at slow_cold, 0.49 at tt and 0.43 at fast_hot. A pair held off balance rectifies the swing on each side
+into a common-mode ripple at twice the signal frequency, which the bulk-driven inputs turn into third
+harmonic. The loop's tails are now unit copies of the output branch itself, one on drainp and one on
+drainn for each pair, and each side of its pMOS load is a diode with a cross-coupled device of 2/3 its size.
+The share that the outputs need now moves the pairs only a fifth as far from balance. The first cut set the
+ratios of that load by width, and the outputs' ratio then moved with the corner by enough to spread the
+balance share from 0.482 (ff, 1.1 V, 0 C) to 0.507 (slow_cold). Every device of the load is now a number
+of equal 0.5 um fingers. In the operating point of the filter at the held code the vcm halves carry 0.494
+to 0.497 of the tail current at every crossing (``make crossings``).
+
+Crossed mirror ratio set by length
+----------------------------------
+
+A first cut of the new crossed outputs set their ratio of 0.7 by the length of the rail device (571 um
+against 400 um). In the operating point of the filter at code 8 the outputs copied 0.61 of the branch at
+slow_cold, 0.55 at tt and 0.45 at fast_hot. The cause is the threshold of the long lv devices, which moves
+with length by a different amount at each corner, so a ratio of lengths is not a ratio of currents in weak
+inversion. The crossed outputs now share the rail device's length and take their ratio from width, and
+copy the intended 0.6 to within 2% at the three corners.
+
+Common-mode loop phase margin with long load devices
+----------------------------------------------------
+
+With the cross-coupled load first drawn at 50 um of length, the common-mode loop of node y at code 0 had
+47 degrees of phase margin at fast_hot (cmloop bench). The cross-coupled devices raise the loop gain, and
+the load's large gates put a pole at cm_control near the crossover. Shorter load devices (10 um) moved
+that pole up. With the load's final sizes and the extracted OTA the least margin is 77 degrees in the
+filter and 69 degrees for one OTA (cmloop and otaloop benches at the three corners).
+
+Loop-gain bench of a latched loop
+---------------------------------
+
+The first otaloop bench injected its test voltage in series between each output and its sense input, as
+the filter's cmloop bench does. With the loop's sense and reference inputs exchanged (a planted fault) the
+operating point latched the outputs at a rail, the loop gain was about 1e-4, and the bench exited without
+a figure, which is no catch. The bench now drives the sense inputs from vcm with the test voltage and
+holds each output at vcm for the operating point through an inductor of 1e15 H, which is open from 0.1 Hz
+up. The operating point is then the one that the loop is meant to hold, and a loop that feeds back
+positively prints a negative phase margin (about -90 degrees).
+
+Numerical floor in one mismatch sample
+--------------------------------------
+
+In sample 9 of the mismatch run at tt THD fell by only 4.8 dB between full and half swing, less than the
+5 dB that the thd bench then asked, and the sample gave no figure. An earlier version of this note read
+that as the circuit, since the second and third harmonics did fall. It was a numerical floor. In absolute
+amplitude the second harmonic fell by 10.8 dB and the third by 15.1 dB, against the 12 dB and 18 dB of a
+circuit, harmonics 4 and 7 rose from 0.49 and 1.05 uV to 0.93 and 1.96 uV, and the second harmonic held
+about 2.7 uV in quadrature at both levels. That is about reltol times the 0.5 V level of the nodes, and at
+the reltol of 1e-5 then used it lay close to the harmonics of a good sample.
+
+The THD transients now run at reltol 1e-6. At that tolerance ngspice's operating point fails even from a
+``.nodeset`` (below about 4e-6 at tt), so these transients hold every node with ``.ic`` at the solution of
+the default tolerances while the operating point is solved, and release them as the transient starts. The
+half-level check now holds each harmonic to its own slope: a circuit's harmonic k falls by at least 6k dB
+when the drive halves, while a floor stays put. The bench estimates the floor under each harmonic from the
+two records, prints it, and refuses a record whose floor lies less than 10 dB below the full-level
+harmonics. On the schematic at tt, at abstol 1e-15, the floor was 0.55 uV. With the extracted OTA and
+abstol 1e-14 (see below) it is 5.2 uV at tt, 4.7 uV at slow_cold and 4.7 uV at fast_hot, 20 to 24 dB below
+the harmonics, and every one of the ten mismatch samples gives a figure, -64.6 to -59.8 dB (thd bench,
+``signoff sim signoff/durabiquad.toml thd --corner tt``).
+
+Dummies in the extracted OTA
+----------------------------
+
+The first layout tied every terminal of each dummy MOS to its bulk, so that LVS would drop it. In the THD
+transient of the filter with the extracted OTA the time step then fell to about 50 ns, and 2 ms of record
+had not finished after four minutes, while the schematic ran 10 ms in 22 s. The cause is the kit's MOS
+model with all four terminals on one net, whose inner gate node ngspice cannot settle at reltol 1e-6. With
+the dummies' gates moved to the other rail the same deck ran 2 ms in 24 s, but the dummies then leaked
+through their thin oxide, and the supply current at tt rose from 0.22 uA to 0.92 uA (idd bench, schematic
+with the dummies listed). A gate of the dummy's size with no diffusion under it, left floating, was no
+better: Magic extracts it as a node joined to its neighbours by capacitors alone, and the time step fell
+again (1340 time points and 33 Newton iterations each for 2 ms at slow_cold). A MOS dummy is now such a
+gate tied to its bulk rail through a gate contact. It keeps the poly pattern at the ends of each array,
+is no device, and the same 2 ms take 88 time points of 2.6 iterations. The resistor dummies keep both
+ends on their bulk, and the input wells hold no dummies.
+
+Absolute current tolerance of the THD transients
+------------------------------------------------
+
+With abstol at 1e-15, as the first plan of the THD benches had it, Newton took 31 iterations a time point
+in the filter with the extracted OTA at reltol 1e-6 (9 at reltol 1e-4), and one THD job would have taken
+about 36 minutes, against a CI budget that holds thirteen of them. Part of that came from the dummies of
+the note above. With the dummies mended it takes 10.9 iterations at abstol 1e-15 and 2.6 at 1e-14 (the
+first 2 ms of the slow_cold record), and a whole thd job at tt took 125 s at 1e-14 while at 1e-15 its
+full-level record alone had not finished after 10.5 minutes (``signoff sim signoff/durabiquad.toml thd
+--corner tt --samples 0``, the two jobs side by side on an otherwise idle machine). The THD transients run at abstol 1e-14,
+a twentieth of the OTA's third-harmonic current at typical, and the lowpass transient at 1e-14 as well, to
+keep the whole CI run within its CPU budget. The thd bench's floor check measures what the solver leaves
+at every corner and sample.

@@ -244,3 +244,47 @@ def test_settle_time_refuses_garbled_input():
         measure.settle_time(time, numpy.full_like(time, numpy.nan), 0.5, 0.01)
     with pytest.raises(measure.MeasurementError):
         measure.settle_time(time, numpy.full_like(time, 0.5), 0.5, 0)
+
+
+def sides(offset, ripple, differential=0.05, frequency=20.0, periods=5, seed=3):
+    """Two sides of a node in antiphase, whose common mode is 0.5 V + offset + ripple at twice frequency."""
+    time, _ = record([(1, 0.0, 0.0)], frequency, periods, seed)
+    wave = numpy.sin(2 * math.pi * frequency * time)
+    common = 0.5 + offset + ripple * numpy.sin(2 * math.pi * 2 * frequency * time + 0.4)
+    return time, common + differential * wave, common - differential * wave
+
+
+def test_common_mode_ripple_and_distance_of_a_known_node():
+    time, positive, negative = sides(-0.003, 0.002)
+    ripple, distance = measure.common_mode(time, positive, negative, 0.5, 20.0, 0.05, 4)
+    assert ripple == pytest.approx(0.002, rel=1e-3)
+    assert distance == pytest.approx(0.005, rel=1e-3)
+
+
+def test_common_mode_distance_has_no_sign_and_takes_the_larger_side():
+    for offset, expected in ((-0.003, 0.005), (0.003, 0.005), (0.001, 0.003), (-0.001, 0.003)):
+        time, positive, negative = sides(offset, 0.002)
+        assert measure.common_mode(time, positive, negative, 0.5, 20.0, 0.05, 4)[1] == pytest.approx(expected, rel=1e-3)
+    time, positive, negative = sides(0.0, 0.0)
+    assert measure.common_mode(time, positive, negative, 0.5, 20.0, 0.05, 4) == (pytest.approx(0, abs=1e-9), pytest.approx(0, abs=1e-9))
+
+
+def test_common_mode_looks_only_at_the_transformed_periods():
+    time, positive, negative = sides(0.0, 0.001)
+    positive[time < 0.04] += 0.2
+    ripple, distance = measure.common_mode(time, positive, negative, 0.5, 20.0, 0.05, 4)
+    assert distance == pytest.approx(0.001, rel=1e-3)
+
+
+def test_common_mode_refuses_a_missing_or_broken_side():
+    time, positive, negative = sides(0.0, 0.001)
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode(time, positive, negative[:-10], 0.5, 20.0, 0.05, 4)
+    negative[200] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode(time, positive, negative, 0.5, 20.0, 0.05, 4)
+    time, positive, negative = sides(0.0, 0.001, periods=3)
+    with pytest.raises(measure.MeasurementError, match="does not cover"):
+        measure.common_mode(time, positive, negative, 0.5, 20.0, 0.05, 4)
+    with pytest.raises(measure.MeasurementError):
+        measure.common_mode(time, positive, negative, float("nan"), 20.0, 0.05, 2)

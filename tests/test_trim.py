@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -127,3 +128,68 @@ def test_run_fails_at_another_temperature_or_without_output(kit):
         spice.run(kit, "nmos", text, 70, ["nmos.txt"])
     with pytest.raises(spice.SimulationError, match="wrote no other.txt"):
         spice.run(kit, "nmos", text, 27, ["other.txt"])
+
+
+def stand_in(capacitance):
+    """-3 dB frequency of each code of the stand-in circuit: 1 mS and 1.5 mS / (0.75 + code/30) on capacitance."""
+    return {code: (1e-3 + 1.5e-3 / (0.75 + code / 30)) / (2 * math.pi * capacitance) for code in range(16)}
+
+
+@pytest.mark.parametrize("capacitance", [1.6e-6, 2.5e-6, 2.7e-6, 3.25e-6, 3.6e-6])
+def test_search_deck_runs_the_codes_of_the_search(kit, capacitance):
+    text = re.sub(r"(?m)^\.param capacitance = \S+$", f".param capacitance = {capacitance:g}",
+                  (CASES / "trim_stand_in.sp").read_text())
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", *trim.search_control(1.0)]
+    spice.run(kit, "search", "\n".join([text, ".control", *control, ".endc", ".end", ""]), 27, [])
+    ran = {int(path.stem.removeprefix("search_code")): path for path in kit.glob("search_code*.txt")}
+    found = {code: measure.f3db(*spice.read_response(path)) for code, path in ran.items()}
+
+    exact = stand_in(capacitance)
+    assert found == pytest.approx({code: exact[code] for code in found}, rel=2e-3)
+    f3db_of, asked = counted(found)
+    code, _ = trim.nearest_code(f3db_of)
+    assert set(asked) == set(found)
+    assert code == min(exact, key=lambda one: abs(exact[one] - 150))
+
+
+def test_search_deck_fails_without_a_trim_source(kit):
+    text = (CASES / "trim_stand_in.sp").read_text().replace("vtrim2 level2 0 0\n", "")
+    with pytest.raises(spice.SimulationError, match="ngspice reported"):
+        spice.run(kit, "search", "\n".join([text, ".control", *trim.search_control(1.0), ".endc", ".end", ""]), 27, [])
+    with pytest.raises(trim.SearchError, match="power of two"):
+        trim.search_control(1.0, codes=12)
+
+
+def test_choice_runs_a_deck_of_its_own_only_for_a_code_the_search_deck_missed(monkeypatch):
+    frequencies = table(151.3)
+    ran_alone = []
+
+    def alone(setup, code):
+        ran_alone.append(code)
+        return frequencies[code]
+
+    monkeypatch.setattr(trim, "single", alone)
+    path = trim.nearest_code(counted(frequencies)[0])
+    asked = sorted(path[1])
+    monkeypatch.setattr(trim, "searched", lambda setup: {code: frequencies[code] for code in asked})
+    assert trim.choose_code(None) == path[0] and ran_alone == []
+
+    monkeypatch.setattr(trim, "searched", lambda setup: {code: frequencies[code] for code in asked[1:]})
+    assert trim.choose_code(None) == path[0] and ran_alone == [asked[0]]
+
+
+def test_switched_circuit_drives_each_trim_pin_from_a_source():
+    text = spice.circuit(0.5, 5, 0.9, 27, switched=True)
+    levels = dict(re.findall(r"(?m)^vtrim(\d) level\1 0 (\S+)$", text))
+    assert levels == {"3": "0", "2": "0.9", "1": "0", "0": "0.9"}
+    pins = re.findall(r"(?m)^rtrim(\d) trim\1 level\1 10k$", text)
+    assert sorted(pins) == ["0", "1", "2", "3"]
+    assert not re.search(r"(?m)^rtrim\d trim\d (vdd|0) ", text)
+
+
+def test_search_control_sets_each_bit_of_the_code_at_the_supply():
+    lines = [line.strip() for line in trim.search_control(0.9)]
+    assert lines.index("let level = 0.9 * (floor(code / 8) - 2 * floor(code / 16))") + 1 == lines.index("alter vtrim3 dc = $&level")
+    assert "let level = 0.9 * (floor(code / 1) - 2 * floor(code / 2))" in lines
+    assert sum(line.strip().startswith("alter vtrim") for line in lines) == 3 * 4
+    assert sum(line.strip() == "op" for line in lines) == 3
