@@ -1,6 +1,9 @@
 PYTHON ?= python3
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := numpy scipy pytest matplotlib
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all response test packages
 
@@ -14,9 +17,31 @@ response: packages
 	signoff sim signoff/durabiquad.toml trim --corner tt --at vdd=1.0 --at temp=27 --out build/response
 	@cat build/response/spec/trim/*/command.log
 
-test: packages
+test: packages layout rules
 	$(PYTHON) -m pytest -q tests
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "signoff run $$configuration"; \
 		signoff run $$configuration || exit 1; \
 	done
+
+# drawn OTA, with the layers that Magic leaves out of rhigh
+.PHONY: layout rules
+layout:
+	@mkdir -p build/layout && rm -f build/layout/ota.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/magic.log 2>&1; \
+		test -f build/layout/ota.gds || (grep -i error build/layout/magic.log; exit 1)
+	$(LAYOUT_PYTHON) layout/rhigh_layers.py build/layout/ota.gds
+
+# shortest benches at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: packages
+	$(PYTHON) -m benches.crossings --jobs $(or $(JOBS),4) --out build/crossings
+
+# the project's own measure of LU.b and the wide-line spaces, which fails on a miss
+rules: layout
+	$(LAYOUT_PYTHON) layout/rules.py build/layout/ota.gds
+
+# picture of the drawn OTA for the documents
+.PHONY: picture
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/ota.gds doc/ota_layout.png

@@ -1,0 +1,482 @@
+# devices of the schematic: name, type, w and l in um, drain, gate, source, bulk
+# A resistor's two ends stand in the drain and source columns.
+set devices {
+    XPD     pmos   2     50    ib           ib          vdd          vdd
+    XPG     pmos   2     50    gate         ib          vdd          vdd
+    XNG1    nmos   2     200   gate_tap     gate        vss          vss
+    XNG2    nmos   20    10    gate         gate        gate_tap     vss
+    XT1P    pmos   0.9   140   source1p     ib          vdd          vdd
+    XT1N    pmos   0.9   140   source1n     ib          vdd          vdd
+    XT2P    pmos   0.9   140   source2p     ib          vdd          vdd
+    XT2N    pmos   0.9   140   source2n     ib          vdd          vdd
+    XM1P    pmos   2     15    drainp       gate        source1p     inp
+    XM1N    pmos   10    15    drainn       gate        source1n     inn
+    XM2P    pmos   10    15    drainp       gate        source2p     inp
+    XM2N    pmos   2     15    drainn       gate        source2n     inn
+    XR1     rhigh  0.5   507   source1p     -           source1n     vss
+    XR2     rhigh  0.5   507   source2p     -           source2n     vss
+    XNDP1   nmos   1     400   drainp_tap   drainp      vss          vss
+    XNDP2   nmos   5     10    drainp       drainp      drainp_tap   vss
+    XNDN1   nmos   1     400   drainn_tap   drainn      vss          vss
+    XNDN2   nmos   5     10    drainn       drainn      drainn_tap   vss
+    XNOP1   nmos   1     400   sinkp_tap    drainp      vss          vss
+    XNOP2   nmos   5     10    outp         drainp      sinkp_tap    vss
+    XNON1   nmos   1     400   sinkn_tap    drainn      vss          vss
+    XNON2   nmos   5     10    outn         drainn      sinkn_tap    vss
+    XNCP1   nmos   1     400   copyp_tap    drainp      vss          vss
+    XNCP2   nmos   5     10    mirrorp      drainp      copyp_tap    vss
+    XNCN1   nmos   1     400   copyn_tap    drainn      vss          vss
+    XNCN2   nmos   5     10    mirrorn      drainn      copyn_tap    vss
+    XPMP1   pmos   4     100   mirrorp_tap  mirrorp     vdd          vdd
+    XPMP2   pmos   16    2     mirrorp      mirrorp     mirrorp_tap  vdd
+    XPMN1   pmos   4     100   mirrorn_tap  mirrorn     vdd          vdd
+    XPMN2   pmos   16    2     mirrorn      mirrorn     mirrorn_tap  vdd
+    XPOP1   pmos   2.4   100   sourcep_tap  mirrorn     vdd          vdd
+    XPOP2   pmos   9.6   2     outp         mirrorn     sourcep_tap  vdd
+    XPON1   pmos   2.4   100   sourcen_tap  mirrorp     vdd          vdd
+    XPON2   pmos   9.6   2     outn         mirrorp     sourcen_tap  vdd
+    XCT1P   nmos   1     400   tail1p_tap   drainp      vss          vss
+    XCT1P2  nmos   5     10    cm_tail1     drainp      tail1p_tap   vss
+    XCT1N   nmos   1     400   tail1n_tap   drainn      vss          vss
+    XCT1N2  nmos   5     10    cm_tail1     drainn      tail1n_tap   vss
+    XCT2P   nmos   1     400   tail2p_tap   drainp      vss          vss
+    XCT2P2  nmos   5     10    cm_tail2     drainp      tail2p_tap   vss
+    XCT2N   nmos   1     400   tail2n_tap   drainn      vss          vss
+    XCT2N2  nmos   5     10    cm_tail2     drainn      tail2n_tap   vss
+    XCSP    nmos   2     10    cm_sense     senp        cm_tail1     vss
+    XCVP    nmos   2     10    cm_control   vcm         cm_tail1     vss
+    XCSN    nmos   2     10    cm_sense     senn        cm_tail2     vss
+    XCVN    nmos   2     10    cm_control   vcm         cm_tail2     vss
+    XPCS    pmos   3     10    cm_sense     cm_sense    vdd          vdd
+    XPCC    pmos   3     10    cm_control   cm_control  vdd          vdd
+    XPXS    pmos   2     10    cm_sense     cm_control  vdd          vdd
+    XPXC    pmos   2     10    cm_control   cm_sense    vdd          vdd
+    XPCP    pmos   1     10    outp         cm_control  vdd          vdd
+    XPCN    pmos   1     10    outn         cm_control  vdd          vdd
+}
+
+# placement: blocks from left to right, rows from the bottom up
+# A name given n times is drawn as n equal parallel fingers (MOS) or series segments
+# (rhigh). -NAME is a dummy of NAME's unit: a resistor with both ends on its bulk, or for a
+# MOS a gate of its size on its bulk rail with no diffusion under it. A MOS dummy with all four terminals on
+# one net stalls ngspice's Newton iterations at the tolerances of the THD benches, and one
+# with its gate on the other rail leaks about 175 nA an OTA through its thin oxide. The input
+# wells hold no dummies. The first tier lies below the wiring bus
+# and the second above it.
+# Each input device has a tail of its own and so the same transconductance. The quad
+# cancels a linear gradient when the centroids of XM1P and XM2P add up to those of XM1N
+# and XM2N, which the input order meets exactly along its one column.
+set tiers {
+    {
+        rails {-XCT1P XCT1P XCT2N XNCP1 XNON1 XNDP1 XNDN1 XNOP1 XNCN1 XCT2P XCT1N -XCT1N XNG1}
+    }
+    {
+        sources {-XT1P XT1P XT2N XT2P XT1N -XT1N -XPMP1 XPMP1 XPON1 XPOP1 XPMN1 -XPMN1
+            -XPD XPD XPG -XPG}
+        degeneration {-XR1 XR1 XR2 XR2 XR1 XR1 XR2 XR2 XR1 XR1 XR2 XR2 XR1 -XR1}
+        input {XM2N
+            XM2P XM2P XM2P XM2P XM2P XM1P
+            XM1N XM1N XM1N XM1N XM1N}
+        cascodes {-XCT1P2 XCT1P2 XCT2N2 XNCP2 XNON2 XNDP2 XNDN2 XNOP2 XNCN2 XCT2P2 XCT1N2 -XCT1N2}
+        common {-XCSP XCSP XCVN XCVP XCSN -XCSN XNG2}
+        mirrors {-XPMP2 XPMP2 XPON2 XPOP2 XPMN2 -XPMN2}
+        loads {-XPCS XPCP XPCS XPXS XPCC XPCS XPXC XPCC XPXS XPCS XPXC XPCC XPCN
+            XPCN XPCC XPXC XPCS XPXS XPCC XPXC XPCS XPCC XPXS XPCS XPCP -XPCC}
+    }
+}
+set ports {inp inn outp outn senp senn vcm ib vdd vss}
+
+set pitch 0.8
+set tapheight 1.0
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc pads {layers x y} {
+    foreach layer $layers {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+# One short gate contact on top keeps the long gates from adding a picofarad of wiring
+# to drainp and drainn.
+proc device_cell {type w l} {
+    global cells
+    set key "$type $w $l"
+    if {![info exists cells($key)]} {
+        if {$type eq "rhigh"} {
+            set cells($key) [magic::gencell_makecell sg13g2::rhigh \
+                w $w l $l bar 0 guard 0 doports 0]
+        } else {
+            set cells($key) [magic::gencell_makecell sg13g2::sg13_lv_$type \
+                w $w l $l nf 1 guard 0 doports 0 topc 1 botc 0 polycov 20 viagate 20]
+        }
+    }
+    return $cells($key)
+}
+
+foreach {name type w l drain gate source bulk} $devices {
+    set device($name) [list $type $w $l $drain $gate $source $bulk]
+}
+
+# rows of a block with unit sizes and nets
+proc block_rows {order} {
+    global device
+    foreach entry $order {
+        if {[string index $entry 0] ne "-"} {
+            dict incr count $entry
+        }
+    }
+    set rows {}
+    foreach entry $order {
+        set name [string trimleft $entry -]
+        lassign $device($name) type w l drain gate source bulk
+        dict set ::seen $name 1
+        set n [dict get $count $name]
+        if {$type eq "rhigh"} {
+            set l [snap [expr {double($l) / $n}]]
+        } else {
+            set w [snap [expr {double($w) / $n}]]
+        }
+        if {$entry ne $name && $type eq "rhigh"} {
+            set drain $bulk
+            set source $bulk
+            set gate "-"
+        } elseif {$entry ne $name} {
+            set drain "-"
+            set source "-"
+            set gate $bulk
+        } elseif {$type eq "rhigh"} {
+            # series segments alternate their ends so that each link stays on one side
+            dict incr segment $name
+            set k [dict get $segment $name]
+            set lower [expr {$k == 1 ? $drain : "${name}_[expr {$k - 1}]"}]
+            set upper [expr {$k == $n ? $source : "${name}_$k"}]
+            if {$k % 2} {
+                set drain $lower
+                set source $upper
+            } else {
+                set drain $upper
+                set source $lower
+            }
+        }
+        lappend rows [list $type $w $l $drain $gate $source $bulk]
+    }
+    return $rows
+}
+
+# rows stacked upwards with a substrate or well tie below and above each one
+proc block_plan {order} {
+    set rows [block_rows $order]
+    set width 0
+    foreach row $rows {
+        set width [expr {max($width, [lindex $row 2] + 1.4)}]
+    }
+    set y 0
+    set items {}
+    set groups {}
+    set previous ""
+    foreach row $rows {
+        lassign $row type w l drain gate source bulk
+        set tie [expr {$type eq "pmos" ? "nsc" : "psc"}]
+        if {$previous ne "" && $bulk ne $previous} {
+            lappend items [list tie $tie $previous $y]
+            set y [expr {$y + $::tapheight + 0.5}]
+            lappend groups [list $previous $start [expr {$y - 0.5}]]
+            # wells on different nets stay 2 um apart, NW.b1 asks 1.8
+            set y [expr {$y + 2.5}]
+        }
+        if {$bulk ne $previous} {
+            set start $y
+        }
+        lappend items [list tie $tie $bulk $y]
+        set y [expr {$y + $::tapheight + 0.5}]
+        set half [expr {$w / 2.0 + 0.45}]
+        lappend items [list row $row [expr {$l / 2.0 + 0.7}] [expr {$y + $half}]]
+        set y [expr {$y + 2 * $half + 0.5}]
+        set previous $bulk
+    }
+    lappend items [list tie $tie $previous $y]
+    set y [expr {$y + $::tapheight + 0.5}]
+    lappend groups [list $previous $start [expr {$y - 0.5}]]
+    return [list $width [expr {$y - 0.5}] $items [expr {$type eq "pmos" ? $groups : {}}]]
+}
+
+# connections of a block to its two channels: side, net, y, kind, terminal x
+proc block_stubs {plan} {
+    lassign $plan width height items
+    set stubs {}
+    foreach item $items {
+        if {[lindex $item 0] eq "tie"} {
+            lassign $item kind tie net y
+            lappend stubs [list left $net [expr {$y + $::tapheight / 2.0}] tie 0]
+            continue
+        }
+        lassign $item kind row cx cy
+        lassign $row type w l drain gate source bulk
+        set reach [expr {$l / 2.0 + ($type eq "rhigh" ? 0.24 : 0.19)}]
+        # the left terminal's pad sits low to keep clear of the gate stub above it
+        if {$drain eq "-"} {
+            lappend stubs [list left $gate [expr {$cy + $w / 2.0 + 0.22}] gate $cx]
+            continue
+        }
+        lappend stubs [list left $drain [expr {$cy - ($type eq "rhigh" ? 0 : 0.1)}] terminal [expr {$cx - $reach}]]
+        lappend stubs [list right $source $cy terminal [expr {$cx + $reach}]]
+        if {$gate ne "-"} {
+            lappend stubs [list left $gate [expr {$cy + $w / 2.0 + 0.22}] gate $cx]
+        }
+    }
+    return $stubs
+}
+
+# plans, channels and the nets that need the bus
+set seen {}
+set blocks {}
+foreach tier $tiers {
+    foreach {name order} $tier {
+        set plan [block_plan $order]
+        set stubs [block_stubs $plan]
+        set channel(left) {}
+        set channel(right) {}
+        foreach stub $stubs {
+            lassign $stub side net
+            if {[lsearch $channel($side) $net] < 0} {
+                lappend channel($side) $net
+            }
+        }
+        foreach side {left right} {
+            foreach net $channel($side) {
+                dict lappend users $net "$name $side"
+            }
+        }
+        set joined [expr {[llength [lsort -unique [lmap group [lindex $plan 3] {lindex $group 0}]]] \
+            < [llength [lindex $plan 3]]}]
+        lappend blocks [list $name [lsearch $tiers $tier] $plan $stubs $channel(left) $channel(right) $joined]
+    }
+}
+foreach name [array names device] {
+    if {![dict exists $seen $name]} {
+        error "$name has no place"
+    }
+}
+set bus {}
+dict for {net list} $users {
+    if {[llength $list] > 1} {
+        lappend bus $net
+    }
+}
+
+# placement of the blocks, the bus between the two tiers
+proc busline {net} {
+    return [expr {3.0 + [lsearch $::bus $net] * $::pitch}]
+}
+set bustop [expr {[busline [lindex $bus end]] + 1.0}]
+# The lower tier starts right of the upper tier's first channel, so that no two tracks of the
+# tiers share a column where they meet in the bus.
+set first [lindex $blocks [lsearch -index 1 $blocks 1]]
+set tierx [list [expr {([llength [lindex $first 4]] + 1) * $pitch}] 0]
+set placed {}
+foreach block $blocks {
+    lassign $block name tier plan stubs left right joined
+    lassign $plan width height
+    set gapright [expr {$joined ? 5.0 : 2.0}]
+    set x0 [expr {[lindex $tierx $tier] + 1.0 + 2.0 + ([llength $left] - 1) * $pitch}]
+    set y0 [expr {$tier == 0 ? -$height : $bustop + 2.0}]
+    set x1 [expr {$x0 + $width}]
+    lset tierx $tier [expr {$x1 + $gapright + [llength $right] * $pitch + 1.0}]
+    lappend placed [list $name $x0 $y0 $x1 $plan $stubs $left $right $gapright]
+}
+
+# device cells, then the top cell
+foreach block $placed {
+    foreach item [lindex $block 4 2] {
+        if {[lindex $item 0] eq "row"} {
+            lassign [lindex $item 1] type w l
+            device_cell $type $w $l
+        }
+    }
+}
+load ota
+
+# tracks, one per net and channel
+set tracks {}
+foreach block $placed {
+    lassign $block name x0 y0 x1 plan stubs left right gapright
+    foreach side {left right} {
+        set k 0
+        foreach net [set $side] {
+            set x [expr {$side eq "left" ? $x0 - 2.0 - $k * $pitch : $x1 + $gapright + $k * $pitch}]
+            set ys {}
+            foreach stub $stubs {
+                if {[lindex $stub 0] eq $side && [lindex $stub 1] eq $net} {
+                    lappend ys [expr {$y0 + [lindex $stub 2]}]
+                }
+            }
+            if {[lsearch $bus $net] >= 0} {
+                lappend ys [busline $net]
+            }
+            dict set tracks "$name $side $net" [list [snap $x] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+            incr k
+        }
+    }
+}
+
+set landings {}
+
+# tracks of the two tiers meet in the bus and must not share a column there
+dict for {key track} $tracks {
+    dict for {other against} $tracks {
+        lassign $track x bottom top
+        lassign $against xo bottomo topo
+        if {$key ne $other && abs($x - $xo) < $pitch - 0.01 && $bottom < $topo && $bottomo < $top} {
+            error "tracks $key and $other overlap"
+        }
+    }
+}
+
+foreach block $placed {
+    lassign $block name x0 y0 x1 plan stubs left right gapright
+    lassign $plan width height items groups
+
+    # devices and ties
+    foreach item $items {
+        if {[lindex $item 0] eq "tie"} {
+            lassign $item kind tie net y
+            foreach layer [list [dict get {psc psd nsc nsd} $tie] m1] {
+                rect $layer $x0 [expr {$y0 + $y}] $x1 [expr {$y0 + $y + $tapheight}]
+            }
+            rect $tie [expr {$x0 + 0.07}] [expr {$y0 + $y + 0.07}] [expr {$x1 - 0.07}] [expr {$y0 + $y + $tapheight - 0.07}]
+        } else {
+            lassign $item kind row cx cy
+            lassign $row type w l
+            set cell [device_cell $type $w $l]
+            set x [snap [expr {$x0 + $cx}]]
+            set y [snap [expr {$y0 + $cy}]]
+            if {$type eq "rhigh"} {
+                getcell $cell 90 child 0 0 parent ${x}um ${y}um
+            } elseif {[lindex $row 3] eq "-"} {
+                # A floating gate would be a node of capacitors alone, which stalls the solver as badly,
+                # so the dummy's gate reaches its rail through the same contact as a device's gate.
+                set top [expr {$y + $w / 2.0 + 0.22}]
+                rect poly [expr {$x - $l / 2.0}] [expr {$y - $w / 2.0 - 0.18}] [expr {$x + $l / 2.0}] [expr {$y + $w / 2.0 + 0.18}]
+                rect poly [expr {$x - 0.25}] [expr {$y + $w / 2.0}] [expr {$x + 0.25}] [expr {$top + 0.25}]
+                rect pc [expr {$x - 0.18}] [expr {$top - 0.18}] [expr {$x + 0.18}] [expr {$top + 0.18}]
+                pads via1 $x $top
+            } else {
+                # with its gate contact on top only, the cell's channel sits 0.095 um below its origin
+                getcell $cell child 0 0 parent ${x}um [snap [expr {$y + 0.095}]]um
+            }
+        }
+    }
+
+    # n-wells, one for each run of rows on one bulk; runs on one net are joined at the right
+    set counts {}
+    foreach group $groups {
+        dict incr counts [lindex $group 0]
+    }
+    set spans {}
+    foreach group $groups {
+        lassign $group net bottom top
+        set right [expr {[dict get $counts $net] > 1 ? $x1 + 4.0 : $x1 + 1.0}]
+        rect nwell [expr {$x0 - 1.0}] [expr {$y0 + $bottom - 0.5}] $right [expr {$y0 + $top + 0.5}]
+        dict lappend spans $net [expr {$y0 + $bottom - 0.5}] [expr {$y0 + $top + 0.5}]
+    }
+    dict for {net span} $spans {
+        if {[lsearch $ports $net] >= 0} {
+            box values [snap [expr {$x0 - 0.8}]]um [snap [lindex $span 0]]um [snap [expr {$x0 - 0.4}]]um [snap [expr {[lindex $span 0] + 0.4}]]um
+            label $net c nwell
+            port make
+        }
+        if {[dict get $counts $net] > 1} {
+            rect nwell [expr {$x1 + 3.0}] [tcl::mathfunc::min {*}$span] [expr {$x1 + 4.0}] [tcl::mathfunc::max {*}$span]
+        }
+    }
+
+    # stubs to the tracks
+    foreach stub $stubs {
+        lassign $stub side net y kind x
+        set y [expr {$y0 + $y}]
+        set x [expr {($kind eq "tie" ? ($side eq "left" ? $x0 : $x1) : $x0 + $x)}]
+        set xt [lindex [dict get $tracks "$name $side $net"] 0]
+        dict lappend landings "$name $side $net" [list $y [dict get {tie {m2 m3 m4} terminal {m2 m3 m4} gate {m3 m4}} $kind]]
+        switch $kind {
+            tie {
+                rect m1 [expr {min($x, $xt) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $xt) + 0.2}] [expr {$y + 0.2}]
+                pads {via1 via2 via3} $xt $y
+            }
+            terminal {
+                rect m2 [expr {min($x, $xt)}] [expr {$y - 0.15}] [expr {max($x, $xt)}] [expr {$y + 0.15}]
+                pads {via2 via3} $xt $y
+            }
+            gate {
+                pads via2 $x $y
+                rect m3 [expr {min($x, $xt)}] [expr {$y - 0.15}] [expr {max($x, $xt)}] [expr {$y + 0.15}]
+                pads via3 $xt $y
+            }
+        }
+    }
+}
+
+# Two landings on one track closer than the metal space leave a notch between their pads, which the
+# narrow fingers of a diode bring about. The pads are joined on the metals that both have.
+dict for {key list} $landings {
+    set xt [lindex [dict get $tracks $key] 0]
+    set list [lsort -real -index 0 $list]
+    for {set i 1} {$i < [llength $list]} {incr i} {
+        lassign [lindex $list [expr {$i - 1}]] below lower
+        lassign [lindex $list $i] above upper
+        if {$above - $below > 0.0 && $above - $below < 0.61} {
+            foreach layer $upper {
+                if {[lsearch $lower $layer] >= 0} {
+                    rect $layer [expr {$xt - 0.2}] $below [expr {$xt + 0.2}] $above
+                }
+            }
+        }
+    }
+}
+
+# tracks on metal4, bus on metal5
+dict for {key track} $tracks {
+    lassign $track x bottom top
+    rect m4 [expr {$x - 0.15}] [expr {$bottom - 0.2}] [expr {$x + 0.15}] [expr {$top + 0.2}]
+}
+foreach net $bus {
+    set y [busline $net]
+    set xs {}
+    dict for {key track} $tracks {
+        if {[lindex $key 2] eq $net} {
+            lappend xs [lindex $track 0]
+            pads via4 [lindex $track 0] $y
+        }
+    }
+    rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+}
+
+# port labels on the bus, or on the track of a net that stays in one channel
+foreach net $ports {
+    if {[lsearch $bus $net] >= 0} {
+        set y [busline $net]
+        set x [tcl::mathfunc::min {*}[lmap {key track} $tracks {expr {[lindex $key 2] eq $net ? [lindex $track 0] : 1e9}}]]
+        box values [snap [expr {$x - 0.2}]]um [snap [expr {$y - 0.2}]]um [snap [expr {$x + 0.2}]]um [snap [expr {$y + 0.2}]]um
+        label $net c m5
+    } else {
+        dict for {key track} $tracks {
+            if {[lindex $key 2] eq $net} {
+                lassign $track x bottom
+                box values [snap [expr {$x - 0.15}]]um [snap [expr {$bottom - 0.2}]]um [snap [expr {$x + 0.15}]]um [snap [expr {$bottom + 0.2}]]um
+                label $net c m4
+                break
+            }
+        }
+    }
+}
+
+file mkdir build/layout
+gds write build/layout/ota.gds
+quit -noprompt

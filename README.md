@@ -3,12 +3,16 @@
 durabiquad is a fully differential second-order Butterworth gm-C low-pass filter with a 150 Hz cut-off, for
 the anti-alias stage of a wearable ECG chip in IHP SG13G2. It runs from 0.9 to 1.1 V over 0 to 70 C on
 well under 1.5 uA, takes a 10 nA PTAT bias current and a 0.5 V common-mode reference, and drives the 2 pF
-sampling capacitor of an ADC. Its cut-off is trimmed by a 4-bit code on pins.
+sampling capacitor of an ADC. Its cut-off is trimmed by a 4-bit code on static pins. The filter has no
+logic, so it has no logic bench and no digital flow.
 
 Each of the four transconductors is the same nanowatt OTA. Its input is a pair of cross-coupled,
-bulk-driven pMOS pairs of unequal width whose third-order terms cancel, with rhigh source degeneration,
-self-cascode current-mirror loads and a differential-difference common-mode loop that holds each output
-at 0.5 V. The devices of each input sit in an n-well of their own.
+bulk-driven pMOS pairs of unequal width whose third-order terms cancel, with rhigh source degeneration and
+self-cascode current-mirror loads. The devices of each input sit in an n-well of their own. A
+differential-difference common-mode loop holds each output at 0.5 V. Its tails are copies of the OTA's own
+output branch, its pMOS load is partially cross-coupled so that its pairs stay at balance whatever share
+of the output current they supply, and it supplies 40% of that current, which also sets its slew at
+start-up.
 
 ```
              C1 (node x)                  C2 (node y, with 2 pF ADC per side)
@@ -22,33 +26,81 @@ at 0.5 V. The devices of each input sit in an n-well of their own.
 
 With equal Gm on both nodes the response is H(s) = Gm^2 / (s^2 C1 C2 + s C1 Gm + Gm^2), and C1 = 2 C2
 makes it Butterworth. Gm is 21 nS and C2 is 16 pF per side. The capacitance of both nodes is
-C(code) = (0.75 + code/30) Cnom, so the code moves the cut-off by plus and minus 25%.
+C(code) = (0.75 + code/30) Cnom, so the code moves the cut-off by plus and minus 25%. In the response that
+the trim bench prints at tt, the OTA's inner poles add about 0.4 dB of peaking between 50 and 100 Hz and
+about 20 dB of attenuation at 1.5 kHz beyond the ideal biquad's 40 dB.
 
 ## Results
 
-The table gives the figures of the filter on the schematic (transistors of the kit, with estimated wire
-loads), from the named runs of the sign-off command. No block is drawn yet, so no figure is extracted and
-none comes from the model. A whole `signoff run signoff/durabiquad.toml` from `make test` on a fresh clone gave
-the same figures, in 13 minutes on 8 cores, and ended in SIGNOFF OPEN.
+Every filter figure below is of the whole filter with the OTA extracted from its layout (capacitance only)
+and the bias bank and capacitor arrays as schematics with estimated wire loads between the blocks. No
+figure comes from a model yet. Each comes from the named run of the sign-off command (`signoff sim`, which
+runs one configuration's benches at the corners given) on the files as committed.
 
 | Figure | Specification | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| THD, 200 mVpp differential at 20 Hz | at most -46 dB | -76.3 dB | -58.2 dB | -65.9 dB | `signoff sim signoff/durabiquad.toml thd --corner tt`, then `--corner slow_cold,fast_hot --samples 0` |
-| THD, 10 mismatch samples at tt | at most -46 dB | -65.3 to -77.2 dB in 9 samples, one without a figure | | | `signoff sim signoff/durabiquad.toml thd --corner tt` |
-| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | 147.1 to 148.6 Hz (code 9) | 148.7 to 150.8 Hz (code 6) | 145.6 to 153.1 Hz (code 12) | `signoff sim signoff/durabiquad.toml trim --corner tt,slow_cold,fast_hot` |
-| Output noise, 1 to 150 Hz | at most 300 uVrms | 182 uVrms | 172 uVrms | 201 uVrms | `signoff sim signoff/durabiquad.toml noise cmloop --corner tt,slow_cold,fast_hot` |
-| Supply current with the bias branch | at most 1.5 uA at tt | 0.182 uA | | | `signoff sim signoff/durabiquad.toml idd --corner tt` |
-| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | -14.5 to 12.9 mV | | | `signoff sim signoff/durabiquad.toml offset --corner tt` |
-| Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | 88.1 deg | 89.2 deg | 87.8 deg | `signoff sim signoff/durabiquad.toml cmloop --corner tt,slow_cold,fast_hot` |
-| 1.5 kHz attenuation against 20 Hz | at least 34 dB | 43.9 dB | 43.7 dB | 43.4 dB | `signoff sim signoff/durabiquad.toml lowpass --corner tt`, then `--corner slow_cold,fast_hot` |
-| Passband gain at 20 Hz | within 0.5 dB | -0.015 dB | -0.072 dB | -0.140 dB | as above |
-| Start-up, worst of six starts | at most 10 ms | 11.4 ms | 22.0 ms | 7.95 ms | `signoff sim signoff/durabiquad.toml startup --corner slow_cold,tt,fast_hot` |
-| Final common mode of x and y from vcm, worst start | at most 25 mV | 1.8 mV | 15.3 mV | 10.0 mV | as above |
+| THD, 200 mVpp differential at 20 Hz | at most -46 dB (-55 dB at tt as a stretch goal) | -63.7 dB | -66.1 dB | -62.5 dB | `thd --corner tt`, `thd --corner slow_cold,fast_hot --samples 0` |
+| THD, 10 mismatch samples at tt | at most -46 dB | -64.6 to -59.8 dB, every sample with a figure | | | `thd --corner tt` |
+| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | 146.9 to 149.7 Hz (code 8) | 149.1 to 156.2 Hz (code 6) | 143.1 to 154.4 Hz (code 7) | `trim --corner tt,slow_cold,fast_hot --samples 0` |
+| Output noise, 1 to 150 Hz | at most 300 uVrms | 217 uVrms | 204 uVrms | 238 uVrms | `noise`, as above |
+| Supply current with the bias branch | at most 1.5 uA at tt | 0.218 uA | | | `idd offset --corner tt` |
+| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | -13.8 to 15.3 mV | | | as above |
+| Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | 77.8 deg | 78.7 deg | 77.3 deg | `cmloop`, as for the -3 dB frequency |
+| 1.5 kHz attenuation against 20 Hz | at least 34 dB | 59.7 dB | 59.4 dB | 60.0 dB | `lowpass`, as above |
+| Passband gain at 20 Hz | within 0.5 dB | 0.058 dB | 0.039 dB | -0.010 dB | as above |
+| Start-up, worst of six starts | at most 10 ms | 4.39 ms | 4.10 ms | 4.71 ms | `startup`, as above |
+| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | 0.64 mV | 0.50 mV | 1.15 mV | as above |
+| Common mode of x and y under the full signal (project row) | at most 25 mV | 1.00 mV | 0.88 mV | 1.34 mV | `thd`, as for THD |
+| 40 Hz common-mode ripple of x and y | printed | 0.19 mV | 0.19 mV | 0.16 mV | as above |
+| Least VDS over 4 kT/q of the devices meant to be saturated (project row) | at least 1 | 1.33 | 1.20 | 1.24 | as above |
+| Largest voltage from a bulk-driven source to its well (project row) | at most 150 mV | 5.9 mV | 89.9 mV | -101.5 mV | as above |
+| Solver floor under the harmonics | printed | 5.2 uV | 4.7 uV | 4.7 uV | as above |
 
-Start-up is missed at tt and slow_cold, and one mismatch sample of THD gives no figure. Both stand in
-`signoff/pending` with their reasons, together with every part that is not built yet: the drawn OTA, the
-model, the planted faults, the crossings and the datasheet. The last row is the project's own, so that a
-filter which settles at the wrong common mode cannot pass start-up.
+The OTA on its own, the phase margin from `signoff sim signoff/ota.toml otaloop --corner tt,slow_cold,fast_hot`, DRC and LVS from
+`signoff run signoff/ota.toml --only drc,lvs`:
+
+| Figure | Specification | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Common-mode loop phase margin, one extracted OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | 68.9 deg | 69.7 deg | 70.2 deg |
+| DRC of the kit's deck, LVS against cells/ota.spice | zero errors, match | met | | |
+| Farthest N+ from a substrate tie (LU.b, `make rules`) | at most 20 um | 10.95 um | | |
+| Least space beside a wide line (`make rules`) | 0.22 um on Metal1, 0.24 um on Metal2 to Metal5 | 0.625 um on Metal1, 0.4 um on Metal5, none within 2.4 um on Metal2 to Metal4 | | |
+
+The common-mode loop's pairs sit at balance: the vcm halves carry 0.494 to 0.497 of the tail current at
+every crossing of the specification's ranges, against the 0.475 to 0.525 that the plan allows, and every
+block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
+
+A whole run of `.ci/run` on a fresh clone, which draws the OTA, runs the unit tests and both sign-off
+configurations, gave the same worst figures in 6.5 minutes on 8 cores and 44 CPU-minutes (user plus
+system time). It ended in SIGNOFF OPEN for durabiquad, with model_thd open, and SIGNOFF PASS for ota, whose
+two planted faults (the common-mode inputs exchanged in schematic and layout, the input wells merged) fail
+cm_pm_ota with a phase margin near -90 degrees and LVS.
+
+The rows that the specification marks extracted (thd and cm_pm) are met on the extracted OTA, and so is
+every other binding row but model_thd, whose model is not built yet. The list of open items is
+`signoff/pending`: the model, its row and its planted fault, the datasheet, and the project's own rule
+script, which the sign-off command cannot run as a bench and `make rules` runs in CI instead.
+
+## Area
+
+| Part | Area |
+|---|---|
+| one OTA with its common-mode loop, drawn (ota.area_um2) | 79,487 um2 |
+| MIM capacitors of the whole filter, cap_cmim plate area | 50,817 um2 |
+| rhigh of the whole filter, resistor body (eight resistors of 0.5 um by 507 um) | 2,028 um2 |
+
+Area is reported only. The OTA's width is set by its 400 um rail devices, and its wiring is not packed.
+
+The OTA is drawn by `layout/ota.tcl` from the kit's device generators, one device finger a row. The two
+cross-coupled input pairs share one column, with the small and large devices as equal 2 um fingers, the
+devices on inp in one n-well and those on inn in another, each labelled as its pin, in an order whose
+centroids cancel a linear gradient. The degeneration resistors are interleaved, the nMOS units of the loads,
+copies and common-mode tails and the pMOS mirrors are placed symmetrically about their centres, and the
+common-mode load's fingers are common-centroid. Every array but the input column ends in dummies (a gate
+without diffusion for a MOS, a shorted segment for rhigh), and a substrate or well tie runs along every
+row.
+
+![drawn OTA](doc/ota_layout.png)
 
 ## Ports
 
@@ -69,20 +121,27 @@ filter which settles at the wrong common mode cannot pass start-up.
 | cells/bias.spice | mirror bank from ibias to the four OTA currents |
 | cells/cap_x.spice, cells/cap_y.spice | integrating capacitors with the trim array |
 | cells/durabiquad.spice | the filter, and its estimated wire loads in a subcircuit of their own |
-| benches/ | the benches that print the figures, and the measurement code they share |
-| signoff/ | the sign-off configuration, the specification's limits and the list of open items |
-| doc/design_review.rst | the review of the plan and what covers each finding |
+| layout/ota.tcl | the Magic script that draws the OTA from the kit's device generators |
+| layout/rhigh_layers.py, layout/picture.py | the layers that Magic leaves out of rhigh, and the picture of the layout |
+| layout/rules.py | the project's own measure of LU.b and the wide-line spaces |
+| benches/ | the benches that print the figures, the measurement code they share, and the crossings |
+| signoff/ | the two sign-off configurations, the specification's limits and the list of open items |
+| tests/ | unit tests of the measurement code, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/design_review.rst | the reviews of the plan and of the changes to it, and what covers each finding |
 | doc/failures.rst | design failures met so far, with cause and fix |
+| doc/crossings.rst | the blocks' shortest benches at the crossings of the specification's ranges |
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
-| IHP SG13G2 kit under `PDK_ROOT` | device models (sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim) |
+| IHP SG13G2 kit under `PDK_ROOT` | device models (sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim), Magic's device generators |
+| Magic | the layout of the OTA |
+| KLayout's Python module (`PYTHON_EXE`) | the rhigh layers, the picture and the rule script |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | benches, measurement code and tests |
-| GNU make | the two commands below |
-| `signoff` | the project's sign-off, which runs every bench at every corner and judges each figure |
+| GNU make | the commands below |
+| `signoff` | the project's sign-off, which runs every bench at every corner, checks the layout and judges each figure |
 
 Only a run of `signoff` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list in `signoff/pending`.
@@ -90,6 +149,8 @@ failed is on the list in `signoff/pending`.
 ## Use
 
 `make` installs the Python packages where they are missing, runs the filter at typical and prints the
-chosen trim code, the -3 dB frequency and the response. `make test` runs the unit tests with pytest and
-then `signoff run` on every configuration in `signoff/`. The continuous integration script `.ci/run` runs
-`make test` and prints `signoff/pending`.
+chosen trim code, the -3 dB frequency and the response. `make layout` draws the OTA into
+build/layout/ota.gds, `make rules` measures it, and `make picture` renews doc/ota_layout.png. `make test`
+draws and measures the layout, runs the unit tests with pytest and then `signoff run` on every
+configuration in `signoff/`. `make crossings` runs the blocks' shortest benches at the crossings, outside
+CI. The continuous integration script `.ci/run` runs `make test` and prints `signoff/pending`.
