@@ -71,7 +71,7 @@ every crossing of the specification's ranges, against the 0.475 to 0.525 that th
 block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
 
 A whole run of `.ci/run` on a fresh clone, which draws the OTA, runs the unit tests and both sign-off
-configurations, gave the same worst figures in 6.5 minutes on 8 cores and 44 CPU-minutes (user plus
+configurations, gave the same worst figures in 6.7 minutes on 8 cores and 44 CPU-minutes (user plus
 system time). It ended in SIGNOFF OPEN for durabiquad, with model_thd open, and SIGNOFF PASS for ota, whose
 two planted faults (the common-mode inputs exchanged in schematic and layout, the input wells merged) fail
 cm_pm_ota with a phase margin near -90 degrees and LVS.
