@@ -134,13 +134,15 @@ def run(crossing, root, folder):
         except (spice.SimulationError, measure.MeasurementError, trim.SearchError, OSError) as error:
             lines.append(f"  {label}: FAILED, {error}")
 
-    code = None
+    # Where the trim search fails, the later benches run at the middle code and say so through the trim line.
+    code = 8
+    response = None
 
     def held():
-        nonlocal code
+        nonlocal code, response
         code = trim.choose_code(setup)
-        frequency, response = spice.ac_response(setup, code, setup.supply, setup.temperature, "held_code")
-        return f"code {code}, f3db {measure.f3db(frequency, response):.1f} Hz"
+        response = spice.ac_response(setup, code, setup.supply, setup.temperature, "held_code")
+        return f"code {code}, f3db {measure.f3db(*response):.1f} Hz"
 
     attempt("trim", held)
     for fixed in crossing.codes:
@@ -154,7 +156,7 @@ def run(crossing, root, folder):
         attempt(f"code {fixed}", at_code)
 
     def shares():
-        found, common = balance(setup, code if code is not None else 8)
+        found, common = balance(setup, code)
         worst = max(abs(2 * value - 1) for value in found.values())
         return (", ".join(f"{ota[5:]} f={value:.3f}" for ota, value in found.items())
                 + f", worst |2f-1| {worst:.3f}, common mode x {1e3 * common['x']:.1f} mV, y {1e3 * common['y']:.1f} mV")
@@ -162,11 +164,10 @@ def run(crossing, root, folder):
     attempt("balance", shares)
 
     def margins():
-        held = code if code is not None else 8
-        frequency, response = spice.ac_response(setup, held, setup.supply, setup.temperature, "swing_gain")
-        amplitude = SWING / 2 / measure.gain_at(frequency, response, SIGNAL_HZ)
-        devices = headroom.cell_devices(root, spice.circuit(setup.vcm, held, setup.supply, setup.temperature))
-        time, traces = spice.record(setup, held, [spice.Tone(SIGNAL_HZ, amplitude)], SETTLING + 1 / SIGNAL_HZ,
+        frequency, gain = response or spice.ac_response(setup, code, setup.supply, setup.temperature, "held_code")
+        amplitude = SWING / 2 / measure.gain_at(frequency, gain, SIGNAL_HZ)
+        devices = headroom.cell_devices(root, spice.circuit(setup.vcm, code, setup.supply, setup.temperature))
+        time, traces = spice.record(setup, code, [spice.Tone(SIGNAL_HZ, amplitude)], SETTLING + 1 / SIGNAL_HZ,
                                     "full_swing", "method=gear reltol=1e-4", headroom.probes(devices))
         kept = {node: trace[time >= SETTLING] for node, trace in traces.items()}
         ratio, lowest = headroom.headroom(devices, kept, setup.temperature)
