@@ -1,0 +1,139 @@
+import ast
+import operator
+import re
+from pathlib import Path
+
+from .ota import ModelError
+
+PERIMETER = 40e-18  # F/um, CJSW of the kit's cmim_core model
+FIRST_ORDER = 3.6e-6  # 1/K, TC1
+SECOND_ORDER = 2e-9  # 1/K^2, TC2
+NOMINAL_TEMPERATURE = 27.0
+CORNER_LIBRARY = re.compile(r"^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix, in SI units."""
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(f|p|n|u|m|k)?", text.strip().lower())
+    if not found:
+        raise ModelError(f"'{text}' is not a number")
+    return float(found[1]) * SUFFIXES[found[2] or ""]
+
+
+def arithmetic(text):
+    """The value of a product or sum of plain numbers, as the kit writes its corner parameters."""
+    operations = {ast.Mult: operator.mul, ast.Add: operator.add, ast.Sub: operator.sub, ast.Div: operator.truediv}
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.BinOp) and type(node.op) in operations:
+            return operations[type(node.op)](value(node.left), value(node.right))
+        raise ModelError(f"'{text}' is not plain arithmetic")
+
+    try:
+        return value(ast.parse(text.strip(), mode="eval").body)
+    except SyntaxError:
+        raise ModelError(f"'{text}' is not plain arithmetic") from None
+
+
+def area_density(header):
+    """cap_carea in F/um2 of the corner that the run's header selects from the kit's cornerCAP.lib."""
+    found = CORNER_LIBRARY.search(Path(header).read_text())
+    if not found:
+        raise ModelError(f"{header} selects no section of cornerCAP.lib")
+    library, section = Path(found[1]), found[2]
+    if not library.is_file():
+        raise ModelError(f"{library} is missing")
+    text = library.read_text()
+    body = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ModelError(f"{library} has no section {section}")
+    parameter = re.search(r"^\.param\s+cap_carea\s*=\s*(.+)$", body[1], re.IGNORECASE | re.MULTILINE)
+    if not parameter:
+        raise ModelError(f"section {section} of {library} sets no cap_carea")
+    return arithmetic(parameter[1])
+
+
+def subcircuit(text, name):
+    """The element lines of one subcircuit, continuation lines joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.split("$")[0])
+    inside, body, ports = False, [], None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside, ports = True, [word.lower() for word in words[2:]]
+        elif inside and words[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(words)
+    raise ModelError(f"no whole subcircuit {name}")
+
+
+def mim(words):
+    """(plus, minus, capacitance in F at 1.5 fF/um2) of a cap_cmim instance line, with the area and perimeter apart."""
+    nodes = [word.lower() for word in words[1:] if "=" not in word]
+    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if len(nodes) != 3 or nodes[-1] != "cap_cmim" or not {"w", "l"} <= set(parameters):
+        raise ModelError(f"'{' '.join(words)}' is not a cap_cmim with w and l")
+    width, length = number(parameters["w"]) * 1e6, number(parameters["l"]) * 1e6
+    return nodes[0], nodes[1], width * length, 2 * (width + length)
+
+
+def node_capacitance(netlist, cell, code, density, temperature):
+    """(grounded per side, floating between the sides) in F of one integrating array at a trim code.
+
+    A selected trim unit returns its plate to vcm, which is a signal ground, so it counts as grounded. A
+    deselected unit's plate floats and adds nothing. Plate parasitics are not in the kit's model.
+    """
+    ports, body = subcircuit(Path(netlist).read_text(), cell)
+    if ports[:2] != ["p", "n"]:
+        raise ModelError(f"{cell} does not begin with the ports p and n")
+    scale = 1 + FIRST_ORDER * (temperature - NOMINAL_TEMPERATURE) + SECOND_ORDER * (temperature - NOMINAL_TEMPERATURE) ** 2
+    grounded = {"p": 0.0, "n": 0.0}
+    floating = 0.0
+    found = 0
+    for words in body:
+        if "cap_cmim" not in [word.lower() for word in words]:
+            continue
+        plus, minus, area, perimeter = mim(words)
+        value = (density * area + PERIMETER * perimeter) * scale
+        found += 1
+        side = plus if plus in ("p", "n") else minus
+        other = minus if side == plus else plus
+        if {plus, minus} == {"p", "n"}:
+            floating += value
+        elif other == "vss":
+            grounded[side] += value
+        elif re.fullmatch(r"plate_[pn](\d+)", other):
+            bit = int(re.fullmatch(r"plate_[pn](\d+)", other)[1])
+            if code >> bit & 1:
+                grounded[side] += value
+        else:
+            raise ModelError(f"{cell} has a capacitor from {plus} to {minus}, which the model does not know")
+    if not found:
+        raise ModelError(f"{cell} holds no cap_cmim")
+    if abs(grounded["p"] - grounded["n"]) > 1e-6 * grounded["p"]:
+        raise ModelError(f"{cell} is not symmetric: {grounded['p']:.4g} F on p against {grounded['n']:.4g} F on n")
+    return grounded["p"], floating
+
+
+def wire_capacitance(filter_netlist):
+    """{node: F} of the estimated wire loads in the filter's wires subcircuit."""
+    ports, body = subcircuit(Path(filter_netlist).read_text(), "wires")
+    loads = {}
+    for words in body:
+        if words[0].lower().startswith("c") and len(words) >= 4:
+            node, ground = words[1].lower(), words[2].lower()
+            if ground != "vss":
+                raise ModelError(f"the wire load {words[0]} does not go to vss")
+            loads[node] = loads.get(node, 0.0) + number(words[3])
+    return loads

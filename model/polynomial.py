@@ -1,0 +1,101 @@
+import numpy
+from numpy.polynomial import chebyshev
+
+
+class FitError(Exception):
+    pass
+
+
+class Polynomial:
+    """A vector of polynomials in several variables, as sums of products of Chebyshev polynomials.
+
+    f_k(v) = sum over a, b, ... of c[k, a, b, ...] T_a(u_1) T_b(u_2) ..., with u_j = (v_j - centre_j) / half_width_j,
+    so that each variable spans -1 to 1 over the fitted range and the least-squares problem stays well conditioned.
+    """
+
+    def __init__(self, centre, half_width, coefficients):
+        self.centre = numpy.asarray(centre, dtype=float)
+        self.half_width = numpy.asarray(half_width, dtype=float)
+        self.coefficients = numpy.asarray(coefficients, dtype=float)
+        if self.coefficients.ndim != len(self.centre) + 1 or len(self.half_width) != len(self.centre):
+            raise FitError("the coefficients do not have one axis for each variable and one for the outputs")
+        if not numpy.all(self.half_width > 0):
+            raise FitError("a variable spans no range")
+
+    @property
+    def degrees(self):
+        return tuple(size - 1 for size in self.coefficients.shape[1:])
+
+    def scaled(self, points):
+        points = numpy.atleast_2d(numpy.asarray(points, dtype=float))
+        if points.shape[1] != len(self.centre):
+            raise FitError(f"a point has {points.shape[1]} coordinates, not {len(self.centre)}")
+        return (points - self.centre) / self.half_width
+
+    def inside(self, points, margin=1e-9):
+        return bool(numpy.all(numpy.abs(self.scaled(points)) <= 1 + margin))
+
+    def __call__(self, points):
+        """The outputs at each point, as an array of points by outputs."""
+        scaled = self.scaled(points)
+        result = self.coefficients
+        for axis, degree in enumerate(self.degrees):
+            basis = chebyshev.chebvander(scaled[:, axis], degree)
+            if axis == 0:
+                result = numpy.einsum("pa,ka...->pk...", basis, result)
+            else:
+                result = numpy.einsum("pa,pka...->pk...", basis, result)
+        return result
+
+    def derivative(self, points, variable):
+        """The outputs' partial derivatives with respect to one variable, in the variable's own unit."""
+        coefficients = chebyshev.chebder(self.coefficients, axis=variable + 1) / self.half_width[variable]
+        padding = [(0, 0)] * self.coefficients.ndim
+        padding[variable + 1] = (0, 1)
+        return Polynomial(self.centre, self.half_width, numpy.pad(coefficients, padding))(points)
+
+    @classmethod
+    def fit(cls, points, values, degrees):
+        """Least-squares fit of each column of values over points that form a whole grid, with the given degree in
+        each variable and every product of terms.
+
+        On a grid the least-squares problem separates: the coefficients are the values with the pseudo-inverse of
+        each variable's one-dimensional Chebyshev matrix applied along its axis. Points repeated on the grid are
+        averaged.
+        """
+        points = numpy.atleast_2d(numpy.asarray(points, dtype=float))
+        values = numpy.asarray(values, dtype=float)
+        if values.ndim == 1:
+            values = values[:, None]
+        if len(points) != len(values):
+            raise FitError(f"{len(points)} points against {len(values)} values")
+        if points.shape[1] != len(degrees):
+            raise FitError(f"the points have {points.shape[1]} coordinates for {len(degrees)} degrees")
+
+        # the grid
+        levels, indices = [], []
+        for axis in range(points.shape[1]):
+            _, index = numpy.unique(numpy.round(points[:, axis], 9), return_inverse=True)
+            index = index.ravel()
+            found = numpy.bincount(index, weights=points[:, axis]) / numpy.bincount(index)
+            if len(found) <= degrees[axis]:
+                raise FitError(f"variable {axis} takes {len(found)} values, too few for degree {degrees[axis]}")
+            levels.append(found)
+            indices.append(index)
+        shape = tuple(len(found) for found in levels)
+        flat = numpy.ravel_multi_index(indices, shape)
+        counts = numpy.bincount(flat, minlength=int(numpy.prod(shape)))
+        if numpy.any(counts == 0):
+            raise FitError(f"the points leave {int(numpy.sum(counts == 0))} of the {counts.size} places of their grid empty")
+        grid = numpy.zeros((counts.size, values.shape[1]))
+        numpy.add.at(grid, flat, values)
+        grid = (grid / counts[:, None]).reshape(*shape, values.shape[1])
+
+        # one axis at a time
+        centre = numpy.array([(found[0] + found[-1]) / 2 for found in levels])
+        half_width = numpy.array([(found[-1] - found[0]) / 2 for found in levels])
+        coefficients = numpy.moveaxis(grid, -1, 0)
+        for axis, (found, degree) in enumerate(zip(levels, degrees)):
+            inverse = numpy.linalg.pinv(chebyshev.chebvander((found - centre[axis]) / half_width[axis], degree))
+            coefficients = numpy.moveaxis(numpy.tensordot(inverse, coefficients, axes=([1], [axis + 1])), 0, axis + 1)
+        return cls(centre, half_width, coefficients)

@@ -1,0 +1,150 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from benches import model as model_bench
+from model.capacitors import area_density, node_capacitance
+from model.filter import Filter, Nodes
+from model.ota import ModelError, Ota, read_table
+
+CASES = Path(__file__).parent / "cases"
+DEGREES = (5, 2, 2, 2)
+TRANSCONDUCTANCE = 20e-9
+CUBIC = -0.05e-6
+
+
+def test_cubic_third_harmonic():
+    ota = Ota.from_table(CASES / "cubic_ota.txt", DEGREES)
+    amplitude = 0.2
+    harmonics = numpy.abs(ota.differential(amplitude, 0.5))
+    assert harmonics[3] == pytest.approx(abs(CUBIC) * amplitude**3 / 4, rel=1e-3)
+    assert harmonics[1] == pytest.approx(TRANSCONDUCTANCE * amplitude + 3 * CUBIC * amplitude**3 / 4, rel=1e-6)
+    assert harmonics[2] < 1e-6 * harmonics[3]
+    assert harmonics[5] < 1e-6 * harmonics[3]
+
+
+def test_linear_table_has_no_third_harmonic():
+    ota = Ota.from_table(CASES / "linear_ota.txt", DEGREES)
+    harmonics = numpy.abs(ota.differential(0.2, 0.5))
+    assert harmonics[3] < 1e-6 * abs(CUBIC) * 0.2**3 / 4
+    assert ota.transconductance(0.5) == pytest.approx(TRANSCONDUCTANCE, rel=1e-9)
+
+
+def test_swapped_inputs_invert_transconductance_and_keep_distortion(tmp_path):
+    columns = read_table(CASES / "cubic_ota.txt")
+    columns["inp"], columns["inn"] = columns["inn"], columns["inp"]
+    columns["inp_current"], columns["inn_current"] = columns["inn_current"], columns["inp_current"]
+    names = list(columns)
+    path = tmp_path / "swapped.txt"
+    numpy.savetxt(path, numpy.stack([columns[name] for name in names], axis=1), header=" ".join(names), comments="")
+
+    straight = Ota.from_table(CASES / "cubic_ota.txt", DEGREES)
+    swapped = Ota.from_table(path, DEGREES)
+    assert swapped.transconductance(0.5) == pytest.approx(-straight.transconductance(0.5), rel=1e-9)
+    assert numpy.abs(swapped.differential(0.2, 0.5)) == pytest.approx(numpy.abs(straight.differential(0.2, 0.5)), rel=1e-6, abs=1e-18)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(ModelError, match="is missing"):
+        Ota.from_table(tmp_path / "absent.txt", DEGREES)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(ModelError, match="a word where a number belongs"):
+        Ota.from_table(CASES / "garbled_ota.txt", DEGREES)
+
+
+def test_sweep_without_a_current_fails():
+    with pytest.raises(ModelError, match="no column inn_current"):
+        Ota.from_table(CASES / "short_ota.txt", DEGREES)
+
+
+def test_sweep_with_a_hole_fails(tmp_path):
+    lines = (CASES / "cubic_ota.txt").read_text().splitlines()
+    path = tmp_path / "holed.txt"
+    path.write_text("\n".join(lines[:40] + lines[41:]) + "\n")
+    with pytest.raises(ModelError, match="empty"):
+        Ota.from_table(path, DEGREES)
+
+
+def test_stepped_sweep_fails(tmp_path):
+    columns = read_table(CASES / "cubic_ota.txt")
+    centre = numpy.nonzero((numpy.abs(columns["inp"] + columns["inn"] - 1) < 1e-9) & (numpy.abs(columns["outp"] + columns["outn"] - 1) < 1e-9))[0]
+    columns["outp_current"][centre[len(centre) // 2]] += 5e-12
+    names = list(columns)
+    path = tmp_path / "stepped.txt"
+    numpy.savetxt(path, numpy.stack([columns[name] for name in names], axis=1), header=" ".join(names), comments="")
+    with pytest.raises(ModelError, match="stepped"):
+        Ota.from_table(path, DEGREES)
+
+
+def test_linear_biquad_is_butterworth():
+    ota = Ota.from_table(CASES / "linear_ota.txt", DEGREES)
+    second = 16e-12
+    filter = Filter(ota, Nodes(2 * second, 0.0, second, 0.0), 0.5, 27.0)
+    expected = TRANSCONDUCTANCE / (math.sqrt(2) * second) / (2 * math.pi)
+    assert filter.f3db() == pytest.approx(expected, rel=1e-4)
+    assert abs(filter.response([1.0])[0]) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_floating_capacitance_counts_twice():
+    ota = Ota.from_table(CASES / "linear_ota.txt", DEGREES)
+    second = 16e-12
+    grounded = Filter(ota, Nodes(2 * second, 0.0, second, 0.0), 0.5, 27.0)
+    floating = Filter(ota, Nodes(second, second / 2, second / 2, second / 4), 0.5, 27.0)
+    assert floating.f3db() == pytest.approx(grounded.f3db(), rel=1e-6)
+
+
+def test_cubic_biquad_third_harmonic_grows_with_the_square_of_level():
+    ota = Ota.from_table(CASES / "cubic_ota.txt", DEGREES)
+    filter = Filter(ota, Nodes(32e-12, 0.0, 16e-12, 0.0), 0.5, 27.0)
+    ratios = []
+    for level in (0.05, 0.1):
+        record = filter.at_level(level, 20.0, 4)
+        spectrum = record.spectrum(record.output)
+        ratios.append(20 * math.log10(spectrum[3] / spectrum[1]))
+    assert ratios[1] - ratios[0] == pytest.approx(20 * math.log10(4), abs=0.1)
+
+
+def test_capacitance_of_an_array(tmp_path):
+    density = area_density_of("cap_wcs", tmp_path)
+    per_square_um = 1.1 * 1.5e-15
+    grounded, floating = node_capacitance(CASES / "capacitor_array.spice", "array", 0, density, 27.0)
+    assert grounded == pytest.approx(100 * per_square_um + 40 * 40e-18, rel=1e-9)
+    assert floating == pytest.approx(2 * (200 * per_square_um + 60 * 40e-18), rel=1e-9)
+    selected, _ = node_capacitance(CASES / "capacitor_array.spice", "array", 1, density, 27.0)
+    assert selected - grounded == pytest.approx(20 * per_square_um + 18 * 40e-18, rel=1e-9)
+
+
+def area_density_of(section, folder):
+    header = Path(folder) / "header.spice"
+    header.write_text(f".lib {CASES / 'cornerCAP.lib'} {section}\n")
+    return area_density(header)
+
+
+def test_corner_density(tmp_path):
+    assert area_density_of("cap_typ", tmp_path) == pytest.approx(1.5e-15)
+
+
+def test_missing_corner_section_fails(tmp_path):
+    with pytest.raises(ModelError, match="no section cap_bcs"):
+        area_density_of("cap_bcs", tmp_path)
+
+
+def test_full_swing_at_the_crossing(monkeypatch):
+    monkeypatch.setattr(model_bench, "thd_at", lambda filter, level: (level, -46 + 40 * math.log10(level / 0.5)))
+    swing, found = model_bench.full_swing(None)
+    assert found and swing == pytest.approx(0.5, rel=2e-3)
+
+
+def test_full_swing_beyond_the_sweep(monkeypatch):
+    def thd_at(filter, level):
+        if level > 0.45:
+            raise ModelError("the model left the range of the OTA's sweep")
+        return level, -60 + 10 * math.log10(level / 0.3)
+
+    monkeypatch.setattr(model_bench, "thd_at", thd_at)
+    swing, found = model_bench.full_swing(None)
+    assert not found and 0.44 < swing <= 0.45
