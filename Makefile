@@ -41,6 +41,11 @@ crossings: packages
 rules: layout
 	$(LAYOUT_PYTHON) layout/rules.py build/layout/ota.gds
 
+# the datasheet's curves and the model's long records, outside CI
+.PHONY: plots
+plots: packages layout
+	$(PYTHON) -m benches.plots --jobs $(or $(JOBS),4) --out build/plots --doc doc | tee build/plots.txt
+
 # picture of the drawn OTA for the documents
 .PHONY: picture
 picture: layout

@@ -10,10 +10,11 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, falling=False):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    A complex vector takes two columns under one name, and comes back complex.
+    A complex vector takes two columns under one name, and comes back complex. The scale must rise from row to
+    row, or fall where falling is set (a dc sweep with a negative step).
     """
     path = Path(path)
     if not path.is_file():
@@ -49,9 +50,9 @@ def read_wrdata(path):
             columns[name] = table[:, index]
             index += 1
 
-    scale = table[:, 0]
-    if not numpy.all(numpy.diff(scale) > 0):
-        raise MeasurementError(f"{path}: its scale {header[0]} does not rise from row to row")
+    steps = numpy.diff(table[:, 0])
+    if not numpy.all(-steps > 0 if falling else steps > 0):
+        raise MeasurementError(f"{path}: its scale {header[0]} does not {'fall' if falling else 'rise'} from row to row")
     return columns
 
 

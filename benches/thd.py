@@ -1,5 +1,8 @@
+import dataclasses
 import math
 import sys
+
+import numpy
 
 from . import headroom, measure, spice, trim
 
@@ -66,30 +69,52 @@ def trusted(full, half):
     return floor, (harmonic, largest)
 
 
+@dataclasses.dataclass
+class Measured:
+    value: float  # THD in dB at full level
+    full: numpy.ndarray  # harmonic amplitudes at full and half level
+    half: numpy.ndarray
+    floor: float
+    harmonic: int  # the harmonic that falls least against its slope, and its floor
+    largest: float
+    time: numpy.ndarray  # the full-level record
+    traces: dict
+    devices: list
+
+
+def measure_filter(setup, code):
+    """THD of the filter at the held code, full and half level, with the records that the other figures need."""
+    frequency, response = spice.ac_response(setup, code, setup.supply, setup.temperature, "held_code")
+    amplitude = OUTPUT_SWING / 2 / measure.gain_at(frequency, response, FREQUENCY)
+    devices = headroom.cell_devices(setup.root, spice.circuit(setup.vcm, code, setup.supply, setup.temperature))
+
+    # full level, with the nodes of the headroom figures
+    tone = [spice.Tone(FREQUENCY, amplitude)]
+    nodes = [*NODES["x"], *NODES["y"], *headroom.probes(devices)]
+    time, traces = spice.record(setup, code, tone, SETTLING + PERIODS / FREQUENCY, "full_swing", OPTIONS, nodes, held=True)
+    output = traces["outp"] - traces["outn"]
+    full = measure.spectrum(time, output, FREQUENCY, SETTLING, PERIODS)
+    if abs(full[1] / (OUTPUT_SWING / 2) - 1) > SWING_TOLERANCE:
+        raise FloorError(f"the output swing is {2000 * full[1]:.1f} mVpp, not {1000 * OUTPUT_SWING:.0f} mVpp")
+    value = measure.thd_db(time, output, FREQUENCY, SETTLING, PERIODS, HARMONICS)
+    if not math.isfinite(value):
+        raise measure.MeasurementError("THD is not finite")
+
+    # half level
+    stop = SETTLING + HALF_PERIODS / FREQUENCY
+    tone = [spice.Tone(FREQUENCY, amplitude / 2)]
+    half_time, half_output, _ = spice.transient(setup, code, tone, stop, "half_swing", OPTIONS, held=True)
+    half = measure.spectrum(half_time, half_output, FREQUENCY, SETTLING, HALF_PERIODS)
+    floor, (harmonic, largest) = trusted(full, half)
+    return Measured(value, full, half, floor, harmonic, largest, time, traces, devices)
+
+
 def main():
     try:
         setup = spice.setup()
         code = trim.choose_code(setup)
-        frequency, response = spice.ac_response(setup, code, setup.supply, setup.temperature, "held_code")
-        amplitude = OUTPUT_SWING / 2 / measure.gain_at(frequency, response, FREQUENCY)
-        devices = headroom.cell_devices(setup.root, spice.circuit(setup.vcm, code, setup.supply, setup.temperature))
-
-        # full level, with the nodes of the headroom figures
-        tone = [spice.Tone(FREQUENCY, amplitude)]
-        nodes = [*NODES["x"], *NODES["y"], *headroom.probes(devices)]
-        time, traces = spice.record(setup, code, tone, SETTLING + PERIODS / FREQUENCY, "full_swing", OPTIONS, nodes, held=True)
-        output = traces["outp"] - traces["outn"]
-        full = measure.spectrum(time, output, FREQUENCY, SETTLING, PERIODS)
-        if abs(full[1] / (OUTPUT_SWING / 2) - 1) > SWING_TOLERANCE:
-            raise FloorError(f"the output swing is {2000 * full[1]:.1f} mVpp, not {1000 * OUTPUT_SWING:.0f} mVpp")
-        value = measure.thd_db(time, output, FREQUENCY, SETTLING, PERIODS, HARMONICS)
-
-        # half level
-        stop = SETTLING + HALF_PERIODS / FREQUENCY
-        tone = [spice.Tone(FREQUENCY, amplitude / 2)]
-        half_time, half_output, _ = spice.transient(setup, code, tone, stop, "half_swing", OPTIONS, held=True)
-        half = measure.spectrum(half_time, half_output, FREQUENCY, SETTLING, HALF_PERIODS)
-        floor, (harmonic, largest) = trusted(full, half)
+        measured = measure_filter(setup, code)
+        time, traces, devices = measured.time, measured.traces, measured.devices
 
         # common mode and headroom over the transformed record
         common = {node: measure.common_mode(time, traces[positive], traces[negative], setup.vcm, FREQUENCY, SETTLING, PERIODS)
@@ -100,13 +125,12 @@ def main():
         forward, most = headroom.forward_voltage(devices, kept)
     except (spice.SimulationError, measure.MeasurementError, trim.SearchError, FloorError) as error:
         sys.exit(f"thd bench failed: {error}")
-    if not math.isfinite(value):
-        sys.exit("thd bench failed: THD is not finite")
 
-    print(f"thd_db = {value:.6g}")
+    full, half, harmonic, largest = measured.full, measured.half, measured.harmonic, measured.largest
+    print(f"thd_db = {measured.value:.6g}")
     print(f"* code {code}, H{harmonic} falls least against its slope, {1e6 * largest:.3g} uV of it staying put "
           f"({1e6 * full[harmonic]:.3g} uV at full level, {1e6 * half[harmonic]:.3g} uV at half level)")
-    print(f"floor_uv = {1e6 * floor:.4g}")
+    print(f"floor_uv = {1e6 * measured.floor:.4g}")
     for node, (ripple, _) in common.items():
         print(f"ripple_{node}_mv = {1e3 * ripple:.4g}")
     for node, (_, distance) in common.items():

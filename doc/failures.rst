@@ -189,3 +189,36 @@ full-level record alone had not finished after 10.5 minutes (``signoff sim signo
 a twentieth of the OTA's third-harmonic current at typical, and the lowpass transient at 1e-14 as well, to
 keep the whole CI run within its CPU budget. The thd bench's floor check measures what the solver leaves
 at every corner and sample.
+
+Tolerances of the model's dc sweeps
+-----------------------------------
+
+The OTA's third-harmonic current at typical is about 0.25 pA, a quarter of ngspice's default abstol, so
+dc sweeps with forced outputs were expected to step between points and the plan of the model named
+abstol 1e-16. That setting failed. At reltol 1e-6 the operating point did not converge even from a
+``.nodeset`` of the solved state, and the sweep at tt fell back on gmin stepping, source stepping and a
+transient operating point at the first point. At reltol 1e-5 and abstol 1e-15 two points of a sweep came
+out 0.19 and 0.23 nA off the curve, converged on a false solution. At reltol 1e-4 and abstol 1e-16 the
+solver still fell back on gmin stepping 12 times and on a transient operating point 6 times in the 162
+sweeps of the first grid. Measured against a polynomial of degree 11 along a sweep of the differential
+input at tt, the scatter of the points was 0.02 to 0.03 pA rms for every setting tried, from the defaults
+(reltol 1e-3, abstol 1e-12) to reltol 3e-6 with abstol 1e-14, so no stepping of the kind expected
+appeared. The scatter comes from the device models' own arithmetic and does not fall with the tolerance.
+At fast_hot abstol 1e-14 still left source-stepping failures in the sweep, and abstol 1e-13 was the
+tightest setting that converged at every point of all three corners. The sweeps now run at reltol 1e-4,
+abstol 1e-13 and vntol 1e-9 from a ``.nodeset`` of the default-tolerance solution. Each point's bias
+current must lie within 10% of the PTAT current, and the fit must leave at most 0.1 pA rms and 1 pA at any
+point over the inner half of the common-mode ranges, so a sweep that steps or lands on a false solution
+fails the bench. Over about 40,000 points the fit averages the scatter. Fits of the same fast_hot sweeps at
+abstol 1e-13 and at reltol 1e-3 with abstol 1e-14 gave a model THD of -62.58 and -62.68 dB.
+
+Quasi-static model of the OTA
+-----------------------------
+
+The first model used the OTA's dc fit alone and gave a cut-off of 119.7 Hz at code 8 and tt, where the
+transistor filter's trim bench gives 147 to 150 Hz at that code. The OTA's inner poles near 650 Hz shift its
+transconductance by 13.7 degrees at 158 Hz (an AC run of the OTA with its outputs held), which raises the
+biquad's Q and its cut-off. Its well and output terminals also add 0.42 and 0.14 pF a terminal to the
+nodes. The model now reads the OTA's admittance from an AC run of the same circuit. The inputs reach the
+fitted currents through a pole and a zero fitted to the transconductance from 1 to 300 Hz, and the terminal
+capacitances join the arrays' on each node. The model's cut-off at code 8 and tt is then 148.4 Hz.

@@ -1,0 +1,142 @@
+import math
+import sys
+
+from model.capacitors import area_density, node_capacitance, number, wire_capacitance
+from model.filter import Filter, Nodes
+from model.ota import ModelError, Ota, noise_density
+
+from . import characterise, measure, spice, thd, trim
+
+FREQUENCY = thd.FREQUENCY
+LEVEL = thd.OUTPUT_SWING
+RECORD_PERIODS = 20
+SEARCH_PERIODS = 4
+FULL_SWING_THD_DB = -46.0
+SEARCH_START = 0.3
+SEARCH_FACTOR = 1.15
+SEARCH_STEPS = 4
+COMMON_HARMONICS = (2, 4, 6)
+
+
+def fitted_ota(setup):
+    """The OTA of this corner, fitted to its dc sweeps and given its lag and terminal capacitances."""
+    sweep = characterise.sweep(setup)
+    admittance = characterise.admittance(setup)
+    return Ota.from_table(sweep, admittance=admittance)
+
+
+def built_filter(setup, ota, code):
+    """The model filter with the capacitance of the trim code, read from the netlist at the run's capacitor corner."""
+    density = area_density(setup.header)
+    wires = wire_capacitance(setup.filter)
+    load = number(spice.LOAD_CAPACITANCE)
+    grounded_x, floating_x = node_capacitance(setup.netlist, "cap_x", code, density, setup.temperature)
+    grounded_y, floating_y = node_capacitance(setup.netlist, "cap_y", code, density, setup.temperature)
+    nodes = Nodes(grounded_x + wires["xp"], floating_x, grounded_y + wires["outp"] + load, floating_y)
+    return Filter(ota, nodes, setup.vcm, setup.temperature, number(spice.INPUT_RESISTANCE))
+
+
+def thd_at(filter, level, periods=SEARCH_PERIODS):
+    """(output level reached, THD in dB) of the model for a source set from the linear gain."""
+    amplitude = level / 2 / abs(filter.response([FREQUENCY])[0])
+    record = filter.record(amplitude, FREQUENCY, periods)
+    return 2 * record.spectrum(record.output)[1], record.thd_db()
+
+
+def full_swing(filter):
+    """The largest 20 Hz differential output, peak to peak, whose THD is FULL_SWING_THD_DB, and whether it was found.
+
+    The level steps up until THD passes the limit, then the crossing is narrowed by interpolating THD in dB
+    against log level. A level that takes the model out of the OTA's sweep is halved in log towards the last
+    level inside. Where the limit is still not passed, the last level inside is returned with found False, so
+    the figure is a lower bound.
+    """
+    below = thd_at(filter, SEARCH_START)
+    if below[1] > FULL_SWING_THD_DB:
+        raise ModelError(f"THD is {below[1]:.2f} dB already at {SEARCH_START:g} Vpp")
+    level, outside = SEARCH_START, None
+    while True:
+        level = below[0] * SEARCH_FACTOR if outside is None else math.sqrt(below[0] * outside)
+        try:
+            above = thd_at(filter, level)
+        except ModelError:
+            if outside is not None and outside / below[0] < 1 + 1e-2:
+                return below[0], False
+            outside = level
+            continue
+        if above[1] > FULL_SWING_THD_DB:
+            break
+        below = above
+
+    for _ in range(SEARCH_STEPS):
+        share = (FULL_SWING_THD_DB - below[1]) / (above[1] - below[1])
+        guess = math.exp(math.log(below[0]) + share * math.log(above[0] / below[0]))
+        point = thd_at(filter, guess)
+        if abs(point[1] - FULL_SWING_THD_DB) < 0.05:
+            return point[0], True
+        if point[1] > FULL_SWING_THD_DB:
+            above = point
+        else:
+            below = point
+    share = (FULL_SWING_THD_DB - below[1]) / (above[1] - below[1])
+    return math.exp(math.log(below[0]) + share * math.log(above[0] / below[0])), True
+
+
+def transistor_common_mode(measured):
+    """Peaks of the common mode of x and y at the harmonics in COMMON_HARMONICS, from the transistor record."""
+    found = {}
+    for node, (positive, negative) in thd.NODES.items():
+        common = (measured.traces[positive] + measured.traces[negative]) / 2
+        spectrum = measure.spectrum(measured.time, common, FREQUENCY, thd.SETTLING, thd.PERIODS)
+        found[node] = [spectrum[harmonic] for harmonic in COMMON_HARMONICS]
+    return found
+
+
+def main():
+    try:
+        setup = spice.setup()
+        code = trim.choose_code(setup)
+
+        # model
+        ota = fitted_ota(setup)
+        filter = built_filter(setup, ota, code)
+        noise, _, _ = filter.output_noise(*noise_density(characterise.noise(setup)))
+        record = filter.at_level(LEVEL, FREQUENCY, RECORD_PERIODS)
+        model_thd = record.thd_db()
+        model_common = {node: [record.common_mode(node)[harmonic] for harmonic in COMMON_HARMONICS] for node in ("x", "y")}
+
+        # transistors, the same run as the thd bench
+        measured = thd.measure_filter(setup, code)
+        transistor_common = transistor_common_mode(measured)
+
+        swing, found = full_swing(filter)
+    except (spice.SimulationError, measure.MeasurementError, trim.SearchError, thd.FloorError, ModelError) as error:
+        sys.exit(f"model bench failed: {error}")
+
+    print(f"* code {code}; OTA fit misses its sweep by at most {1e12 * max(ota.residual[:2]):.3g} pA, "
+          f"{1e12 * max(ota.scatter[:2]):.3g} pA rms; lag {1e6 * ota.dynamics.lag:.1f} us, lead {1e6 * ota.dynamics.lead:.1f} us")
+    print(f"gm_ns = {1e9 * ota.transconductance(setup.vcm):.5g}")
+    print(f"f3db_hz = {filter.f3db():.5g}")
+
+    print("* common mode of x and y, peak at 40, 80 and 120 Hz, model against transistors (mV)")
+    for node in ("x", "y"):
+        for harmonic, modelled, simulated in zip(COMMON_HARMONICS, model_common[node], transistor_common[node]):
+            print(f"* node {node} {harmonic * FREQUENCY:5g} Hz {1e3 * modelled:9.4f} {1e3 * simulated:9.4f}")
+        print(f"ripple_{node}_mv = {1e3 * model_common[node][0]:.4g}")
+        print(f"ripple_{node}_transistor_mv = {1e3 * transistor_common[node][0]:.4g}")
+
+    print(f"* THD at {1000 * LEVEL:g} mVpp and {FREQUENCY:g} Hz: model over {RECORD_PERIODS} periods, transistors with "
+          f"a floor of {1e6 * measured.floor:.3g} uV")
+    print(f"thd_db = {model_thd:.6g}")
+    print(f"transistor_thd_db = {measured.value:.6g}")
+    print(f"thd_delta_db = {model_thd - measured.value:.4g}")
+
+    print(f"vn_uvrms = {1e6 * noise:.5g}")
+    if not found:
+        print(f"* the model left the OTA's sweep before THD reached {FULL_SWING_THD_DB:g} dB, so full swing and dynamic range are lower bounds")
+    print(f"full_swing_mvpp = {1e3 * swing:.5g}")
+    print(f"dr_db = {20 * math.log10(swing / 2 / math.sqrt(2) / noise):.4g}")
+
+
+if __name__ == "__main__":
+    main()
