@@ -35,7 +35,7 @@ A second reading of the plan and the specification later found the start-up case
      - Selected plates return to vcm through a transmission gate. Deselected plates sit behind devices
        whose gates are held 0.4 V or more beyond both terminals.
      - Row f3db over the nine supply and temperature points with the held code, rows thd and gain at
-       fast_hot. The crossings at codes 0 and 15 at 70 C are pending.
+       fast_hot. The crossings at codes 0 and 15 at 70 C (doc/crossings.rst).
    * - 3
      - With 6 mV of input offset per OTA the true output 3 sigma is 25.5 mV, and the mean plus three
        sample sigma of 30 fixed seeds exceeds 30 mV in about 15% of draws.
@@ -59,28 +59,30 @@ A second reading of the plan and the specification later found the start-up case
        a fixed 25 us maximum step, discard the first period and transform whole periods. The thd bench
        repeats at half amplitude and fails unless THD falls by 5 dB or more.
      - The thd bench's own half-amplitude check, at every corner and sample of rows thd and
-       thd_mismatch. Row model_thd is pending.
+       thd_mismatch. Row model_thd, which holds the model to the same transient at every corner.
    * - 6
      - With the source of a bulk-driven device 0.25 V above its well, the well current is a 1.1 nS
        nonlinear load on node x, worth -0.63 dB of gain and THD near -40 dB. Even at the kit's junction
        model it adds about 12 dB to the OTA's third harmonic at fast_hot.
      - risks thd, gain, model_thd
-     - Each source at most 0.15 V above its well at 70 C. The model is to fit the OTA's input current
-       as well as its output current.
-     - Rows thd and gain at fast_hot. Row model_thd and the crossings are pending.
+     - Each source at most 0.15 V above its well at 70 C. The model fits the OTA's input current as
+       well as its output currents.
+     - Rows thd and gain at fast_hot, the project's row well_forward, row model_thd at every corner, and
+       the crossings.
    * - 7
      - At 20 Hz the capacitor current is only about 19% of the signal current, so the biquad's loop
        cancels about 4 dB of the OTA's own third harmonic.
      - risks thd_stretch
      - The OTA's own HD3 at 200 mVpp is budgeted at -56 dB at typical and -50 dB at the worst corner.
-     - Row thd at every corner. The model's fit of the OTA is pending.
+     - Row thd at every corner, and row model_thd, whose model carries the OTA's own harmonics through
+       the filter.
    * - 8
      - The whole trim range must be built in grounded units and the degeneration needs about 13 Mohm of
        rhigh a pair, so the area came to about twice the stated figure. The plus and minus 30% trim
        range was also wider than the kit's corners need.
      - minor, area is reported only
      - Trim range of plus and minus 25% (C(0) = 0.75 Cnom, Cu = Cnom/30), gm R between 0.1 and 0.3.
-     - The drawn OTA's area and the datasheet, both pending.
+     - The drawn OTA's area and the area table of the datasheet.
    * - 9
      - The start-up bench measured settling against each start's own final value. A filter whose
        integrating nodes stay latched at a rail after release, or whose common-mode loop settles at
@@ -100,8 +102,8 @@ Review of the first filter
 
 The netlists, operating points and records of a whole sign-off run of the first filter were then read by
 a reviewer who had no part in the design. Three of its findings concern the filter, and one the model,
-which is not built yet (its fit must cover both sides of x and y, since the common-mode path below carries
-most of the third harmonic at slow_cold).
+whose fit must cover both sides of x and y, since the common-mode path below carried most of the third
+harmonic at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +186,11 @@ the corners and crossings. The loop was then changed as the last column says.
        1.1 V and 0 C. It converges at abstol 1e-15 and reltol 1e-5.
      - risks the model's sweeps
      - The transient benches already solve the operating point at the default tolerances and hand it
-       to the tight run as a nodeset. The model's sweeps are to start from a converged operating point
-       and refuse one whose bias diode is not near 10 nA.
-     - The thd bench's nodeset and its swing check. The model's sweeps are pending.
+       to the tight run as a nodeset. The model's sweeps start from a nodeset of the default-tolerance
+       solution at abstol 1e-13 (doc/failures.rst) and refuse any point whose bias current is not within
+       10% of the PTAT current.
+     - The thd bench's nodeset and its swing check. The model bench's bias check and the bound on its
+       fit's misfit (``tests/test_model.py``).
    * - 16
      - With a 3 sigma offset of 3.7 mV between the two OTAs on node y at ff and 0 C, their balance
        shares moved apart to 0.468 and 0.499, so one OTA's pairs broke the 0.05 bound. The node's

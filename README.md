@@ -25,61 +25,66 @@ start-up.
 ```
 
 With equal Gm on both nodes the response is H(s) = Gm^2 / (s^2 C1 C2 + s C1 Gm + Gm^2), and C1 = 2 C2
-makes it Butterworth. Gm is 21 nS and C2 is 16 pF per side. The capacitance of both nodes is
-C(code) = (0.75 + code/30) Cnom, so the code moves the cut-off by plus and minus 25%. In the response that
-the trim bench prints at tt, the OTA's inner poles add about 0.4 dB of peaking between 50 and 100 Hz and
-about 20 dB of attenuation at 1.5 kHz beyond the ideal biquad's 40 dB.
+makes it Butterworth. C2 is 16 pF per side. The capacitance of both nodes is C(code) = (0.75 + code/30) Cnom,
+so the code moves the cut-off by plus and minus 25%. The OTA's Gm at dc is 17.4 nS at tt (model bench),
+below the 21 nS of the plan, and its inner poles near 650 Hz lag it by 14 degrees at 150 Hz. The lag raises
+the biquad's Q, so the cut-off at code 8 is 148 Hz rather than the 120 Hz of an ideal biquad with that Gm.
+In the response that the trim bench prints at tt the lag adds about 0.4 dB of peaking between 50 and
+100 Hz and about 20 dB of attenuation at 1.5 kHz beyond the ideal biquad's 40 dB.
 
 ## Results
 
-Every filter figure below is of the whole filter with the OTA extracted from its layout (capacitance only)
-and the bias bank and capacitor arrays as schematics with estimated wire loads between the blocks. No
-figure comes from a model yet. Each comes from the named run of the sign-off command (`signoff sim`, which
-runs one configuration's benches at the corners given) on the files as committed.
+Every figure below names its view. Extracted means the whole filter with the OTA extracted from its layout
+(capacitance only) as every transconductor, and the bias bank and capacitor arrays as schematics with
+estimated wire loads between the blocks. Model means the Python model in `model/`, fitted at each corner
+to sweeps, AC and .noise runs of one extracted OTA that the model bench makes at that corner. Each figure
+comes from the last whole `signoff run signoff/durabiquad.toml` of CI (the run that
+[doc/datasheet.rst](doc/datasheet.rst) and the closing line of this section name) or the run named in the
+last column.
 
-| Figure | Specification | tt | slow_cold | fast_hot | Run |
+| Figure | Specification | View | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| THD, 200 mVpp differential at 20 Hz | at most -46 dB (-55 dB at tt as a stretch goal) | extracted | -63.7 dB | -66.1 dB | -62.5 dB | thd |
+| THD, 10 mismatch samples at tt | at most -46 dB | extracted | -64.6 to -59.8 dB | | | thd |
+| THD as above | printed | model | -63.80 dB | -66.34 dB | -62.59 dB | model |
+| Model THD minus transistor THD | within 3 dB | model, extracted | -0.12 dB | -0.23 dB | -0.14 dB | model |
+| Dynamic range, full-swing rms over 1 to 150 Hz noise | at least 56 dB (stretch) | model | 59.8 dB | 59.4 dB | 60.2 dB | model |
+| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 606 mVpp | 543 mVpp | 693 mVpp | model |
+| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | extracted | 146.9 to 149.7 Hz (code 8) | 149.1 to 156.2 Hz (code 6) | 143.1 to 154.4 Hz (code 7) | trim |
+| Output noise, 1 to 150 Hz | at most 300 uVrms | extracted, .noise | 217 uVrms | 204 uVrms | 238 uVrms | noise |
+| Supply current with the bias branch | at most 1.5 uA at tt | extracted | 0.218 uA | | | idd |
+| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | schematic arrays, extracted OTA | -13.8 to 15.3 mV | | | offset |
+| Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | extracted | 77.8 deg | 78.7 deg | 77.3 deg | cmloop |
+| 1.5 kHz attenuation against 20 Hz | at least 34 dB | extracted | 59.7 dB | 59.4 dB | 60.0 dB | lowpass |
+| Passband gain at 20 Hz | within 0.5 dB | extracted | 0.058 dB | 0.039 dB | -0.010 dB | lowpass |
+| Start-up, worst of eight starts | at most 10 ms | extracted | 4.39 ms | 4.10 ms | 4.71 ms | startup |
+| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | extracted | 0.64 mV | 0.50 mV | 1.15 mV | startup |
+| Common mode of x and y under the full signal (project row) | at most 25 mV | extracted | 1.00 mV | 0.88 mV | 1.34 mV | thd |
+| 40 Hz common-mode ripple of node x | printed | extracted | 0.19 mV | 0.19 mV | 0.16 mV | thd |
+| 40 Hz common-mode ripple of node x | printed | model | 0.21 mV | 0.21 mV | 0.17 mV | model |
+| Least VDS over 4 kT/q of the devices meant to be saturated (project row) | at least 1 | extracted | 1.33 | 1.20 | 1.24 | thd |
+| Largest voltage from a bulk-driven source to its well (project row) | at most 150 mV | extracted | 5.9 mV | 89.9 mV | -101.5 mV | thd |
+| Model THD at 200 mVpp with the model's own code (project row) | at most -46 dB | model | -63.80 dB (code 8) | -66.34 dB (code 6) | -62.93 dB (code 6) | prediction |
+| Solver floor under the harmonics | printed | extracted | 5.2 uV | 4.7 uV | 4.7 uV | thd |
+
+The OTA on its own, the phase margin from `signoff run signoff/ota.toml` in CI:
+
+| Figure | Specification | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| THD, 200 mVpp differential at 20 Hz | at most -46 dB (-55 dB at tt as a stretch goal) | -63.7 dB | -66.1 dB | -62.5 dB | `thd --corner tt`, `thd --corner slow_cold,fast_hot --samples 0` |
-| THD, 10 mismatch samples at tt | at most -46 dB | -64.6 to -59.8 dB, every sample with a figure | | | `thd --corner tt` |
-| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | 146.9 to 149.7 Hz (code 8) | 149.1 to 156.2 Hz (code 6) | 143.1 to 154.4 Hz (code 7) | `trim --corner tt,slow_cold,fast_hot --samples 0` |
-| Output noise, 1 to 150 Hz | at most 300 uVrms | 217 uVrms | 204 uVrms | 238 uVrms | `noise`, as above |
-| Supply current with the bias branch | at most 1.5 uA at tt | 0.218 uA | | | `idd offset --corner tt` |
-| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | -13.8 to 15.3 mV | | | as above |
-| Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | 77.8 deg | 78.7 deg | 77.3 deg | `cmloop`, as for the -3 dB frequency |
-| 1.5 kHz attenuation against 20 Hz | at least 34 dB | 59.7 dB | 59.4 dB | 60.0 dB | `lowpass`, as above |
-| Passband gain at 20 Hz | within 0.5 dB | 0.058 dB | 0.039 dB | -0.010 dB | as above |
-| Start-up, worst of six starts | at most 10 ms | 4.39 ms | 4.10 ms | 4.71 ms | `startup`, as above |
-| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | 0.64 mV | 0.50 mV | 1.15 mV | as above |
-| Common mode of x and y under the full signal (project row) | at most 25 mV | 1.00 mV | 0.88 mV | 1.34 mV | `thd`, as for THD |
-| 40 Hz common-mode ripple of x and y | printed | 0.19 mV | 0.19 mV | 0.16 mV | as above |
-| Least VDS over 4 kT/q of the devices meant to be saturated (project row) | at least 1 | 1.33 | 1.20 | 1.24 | as above |
-| Largest voltage from a bulk-driven source to its well (project row) | at most 150 mV | 5.9 mV | 89.9 mV | -101.5 mV | as above |
-| Solver floor under the harmonics | printed | 5.2 uV | 4.7 uV | 4.7 uV | as above |
-
-The OTA on its own, the phase margin from `signoff sim signoff/ota.toml otaloop --corner tt,slow_cold,fast_hot`, DRC and LVS from
-`signoff run signoff/ota.toml --only drc,lvs`:
-
-| Figure | Specification | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Common-mode loop phase margin, one extracted OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | 68.9 deg | 69.7 deg | 70.2 deg |
-| DRC of the kit's deck, LVS against cells/ota.spice | zero errors, match | met | | |
-| Farthest N+ from a substrate tie (LU.b, `make rules`) | at most 20 um | 10.95 um | | |
-| Least space beside a wide line (`make rules`) | 0.22 um on Metal1, 0.24 um on Metal2 to Metal5 | 0.625 um on Metal1, 0.4 um on Metal5, none within 2.4 um on Metal2 to Metal4 | | |
+| Common-mode loop phase margin, one OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | extracted | 68.9 deg | 69.7 deg | 70.2 deg |
+| DRC of the kit's deck, LVS against cells/ota.spice | zero errors, match | layout | met | | |
+| Farthest N+ from a substrate tie (LU.b, `make rules`) | at most 20 um | layout | 10.95 um | | |
+| Least space beside a wide line (`make rules`) | 0.22 um on Metal1, 0.24 um on Metal2 to Metal5 | layout | 0.625 um on Metal1, 0.4 um on Metal5, none within 2.4 um on Metal2 to Metal4 | | |
 
 The common-mode loop's pairs sit at balance: the vcm halves carry 0.494 to 0.497 of the tail current at
 every crossing of the specification's ranges, against the 0.475 to 0.525 that the plan allows, and every
 block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
 
-A whole run of `.ci/run` on a fresh clone, which draws the OTA, runs the unit tests and both sign-off
-configurations, gave the same worst figures in 6.7 minutes on 8 cores and 44 CPU-minutes (user plus
-system time). It ended in SIGNOFF OPEN for durabiquad, with model_thd open, and SIGNOFF PASS for ota, whose
-two planted faults (the common-mode inputs exchanged in schematic and layout, the input wells merged) fail
-cm_pm_ota with a phase margin near -90 degrees and LVS.
+CI_SENTENCE
 
-The rows that the specification marks extracted (thd and cm_pm) are met on the extracted OTA, and so is
-every other binding row but model_thd, whose model is not built yet. The list of open items is
-`signoff/pending`: the model, its row and its planted fault, the datasheet, and the project's own rule
-script, which the sign-off command cannot run as a bench and `make rules` runs in CI instead.
+Every binding row of the specification is met, on the extracted OTA where the specification asks for it,
+and so are both stretch goals. The list of open items is `signoff/pending`. It holds only the project's own
+rule script, which the sign-off command cannot run as a bench and `make rules` runs in CI instead.
 
 ## Area
 
@@ -124,9 +129,11 @@ row.
 | layout/ota.tcl | the Magic script that draws the OTA from the kit's device generators |
 | layout/rhigh_layers.py, layout/picture.py | the layers that Magic leaves out of rhigh, and the picture of the layout |
 | layout/rules.py | the project's own measure of LU.b and the wide-line spaces |
-| benches/ | the benches that print the figures, the measurement code they share, and the crossings |
+| model/ | the Python model: the OTA's fitted currents and dynamics, the capacitances read from the netlist, and the filter |
+| benches/ | the benches that print the figures, the measurement code they share, the OTA's sweeps for the model, the crossings and the datasheet's curves |
 | signoff/ | the two sign-off configurations, the specification's limits and the list of open items |
-| tests/ | unit tests of the measurement code, their inputs in tests/cases, and the planted faults in tests/faults |
+| tests/ | unit tests of the measurement code and the model, their inputs in tests/cases (the OTA tables written by tests/cases/ota_sweeps.py), and the planted faults in tests/faults |
+| doc/datasheet.rst | the datasheet: design, pins, operating conditions, results per corner, curves, long records of the model, and the changes from the published OTA |
 | doc/design_review.rst | the reviews of the plan and of the changes to it, and what covers each finding |
 | doc/failures.rst | design failures met so far, with cause and fix |
 | doc/crossings.rst | the blocks' shortest benches at the crossings of the specification's ranges |
@@ -139,7 +146,7 @@ row.
 | IHP SG13G2 kit under `PDK_ROOT` | device models (sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim), Magic's device generators |
 | Magic | the layout of the OTA |
 | KLayout's Python module (`PYTHON_EXE`) | the rhigh layers, the picture and the rule script |
-| Python 3.11 with numpy, scipy, pytest and matplotlib | benches, measurement code and tests |
+| Python 3.11 with numpy, scipy, pytest and matplotlib | benches, measurement code, the model, its plots and the tests |
 | GNU make | the commands below |
 | `signoff` | the project's sign-off, which runs every bench at every corner, checks the layout and judges each figure |
 
@@ -152,5 +159,6 @@ failed is on the list in `signoff/pending`.
 chosen trim code, the -3 dB frequency and the response. `make layout` draws the OTA into
 build/layout/ota.gds, `make rules` measures it, and `make picture` renews doc/ota_layout.png. `make test`
 draws and measures the layout, runs the unit tests with pytest and then `signoff run` on every
-configuration in `signoff/`. `make crossings` runs the blocks' shortest benches at the crossings, outside
-CI. The continuous integration script `.ci/run` runs `make test` and prints `signoff/pending`.
+configuration in `signoff/`. `make crossings` runs the blocks' shortest benches at the crossings, and
+`make plots` runs the datasheet's benches and the model's long records and draws doc/response.png,
+doc/thd_level.png, doc/noise.png and doc/startup.png, both outside CI. The continuous integration script `.ci/run` runs `make test` and prints `signoff/pending`.
