@@ -106,9 +106,9 @@ Results
 Every figure names its view. Extracted means the filter with the OTA extracted from its layout (capacitance
 only) as every transconductor, and the bias bank and capacitor arrays as schematics with estimated wire
 loads between the blocks. Model means the Python model of the next section, fitted to the extracted OTA of
-the same corner. Each figure comes from a run of the sign-off command on the files as committed: the last
-whole ``signoff run signoff/durabiquad.toml`` of CI (CI in the table) or the ``signoff sim`` run named in
-the last column.
+the same corner. Each figure marked CI comes from the whole ``signoff run signoff/durabiquad.toml`` that
+``.ci/run`` made on a fresh clone of commit 457ef44, whose circuits and benches are those described here,
+and the bench after it is the one that printed the figure.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ the last column.
    * - Full swing, largest 20 Hz output with THD of -46 dB
      - printed
      - model
-     - 606 mVpp
+     - 607 mVpp
      - 543 mVpp
      - 693 mVpp
      - CI, model
@@ -232,7 +232,7 @@ the last column.
      - 0.039 dB
      - -0.010 dB
      - CI, lowpass
-   * - Start-up, worst of eight starts
+   * - Start-up, worst of six starts from a supply ramp or a rail
      - at most 10 ms
      - extracted
      - 4.39 ms
@@ -244,8 +244,8 @@ The offset row is the one the specification states on the schematic. Its 30 seed
 as every other bench, in which the OTA is extracted.
 
 The OTA alone, loaded as on node x and on node y, has a common-mode phase margin of 68.9, 69.7 and
-70.2 degrees at tt, slow_cold and fast_hot (``signoff run signoff/ota.toml``, CI). Its layout is clean in
-the kit's DRC and matches cells/ota.spice in LVS.
+70.2 degrees at tt, slow_cold and fast_hot (``signoff run signoff/ota.toml`` in the same CI run). Its
+layout is clean in the kit's DRC and matches cells/ota.spice in LVS.
 
 Area
 ----
@@ -296,7 +296,7 @@ each OTA's differential output noise current from .noise of one OTA through the 
 .. image:: startup.png
    :width: 90%
 
-Two of the eight starts at tt: the supply ramp at code 15, and the nodes held at the high rail and let go.
+Two of the six timed starts at tt: the supply ramp at code 15, and the nodes held at the high rail and let go.
 
 Long records
 ------------

@@ -38,9 +38,9 @@ Every figure below names its view. Extracted means the whole filter with the OTA
 (capacitance only) as every transconductor, and the bias bank and capacitor arrays as schematics with
 estimated wire loads between the blocks. Model means the Python model in `model/`, fitted at each corner
 to sweeps, AC and .noise runs of one extracted OTA that the model bench makes at that corner. Each figure
-comes from the last whole `signoff run signoff/durabiquad.toml` of CI (the run that
-[doc/datasheet.rst](doc/datasheet.rst) and the closing line of this section name) or the run named in the
-last column.
+comes from the whole `signoff run signoff/durabiquad.toml` that `.ci/run` made on a fresh clone of commit
+457ef44 (below), printed by the bench in the last column. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+holds the curves and the model's long records.
 
 | Figure | Specification | View | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ last column.
 | THD as above | printed | model | -63.80 dB | -66.34 dB | -62.59 dB | model |
 | Model THD minus transistor THD | within 3 dB | model, extracted | -0.12 dB | -0.23 dB | -0.14 dB | model |
 | Dynamic range, full-swing rms over 1 to 150 Hz noise | at least 56 dB (stretch) | model | 59.8 dB | 59.4 dB | 60.2 dB | model |
-| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 606 mVpp | 543 mVpp | 693 mVpp | model |
+| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 607 mVpp | 543 mVpp | 693 mVpp | model |
 | -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | extracted | 146.9 to 149.7 Hz (code 8) | 149.1 to 156.2 Hz (code 6) | 143.1 to 154.4 Hz (code 7) | trim |
 | Output noise, 1 to 150 Hz | at most 300 uVrms | extracted, .noise | 217 uVrms | 204 uVrms | 238 uVrms | noise |
 | Supply current with the bias branch | at most 1.5 uA at tt | extracted | 0.218 uA | | | idd |
@@ -57,7 +57,7 @@ last column.
 | Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | extracted | 77.8 deg | 78.7 deg | 77.3 deg | cmloop |
 | 1.5 kHz attenuation against 20 Hz | at least 34 dB | extracted | 59.7 dB | 59.4 dB | 60.0 dB | lowpass |
 | Passband gain at 20 Hz | within 0.5 dB | extracted | 0.058 dB | 0.039 dB | -0.010 dB | lowpass |
-| Start-up, worst of eight starts | at most 10 ms | extracted | 4.39 ms | 4.10 ms | 4.71 ms | startup |
+| Start-up, worst of six starts from a supply ramp or a rail | at most 10 ms | extracted | 4.39 ms | 4.10 ms | 4.71 ms | startup |
 | Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | extracted | 0.64 mV | 0.50 mV | 1.15 mV | startup |
 | Common mode of x and y under the full signal (project row) | at most 25 mV | extracted | 1.00 mV | 0.88 mV | 1.34 mV | thd |
 | 40 Hz common-mode ripple of node x | printed | extracted | 0.19 mV | 0.19 mV | 0.16 mV | thd |
@@ -67,7 +67,7 @@ last column.
 | Model THD at 200 mVpp with the model's own code (project row) | at most -46 dB | model | -63.80 dB (code 8) | -66.34 dB (code 6) | -62.93 dB (code 6) | prediction |
 | Solver floor under the harmonics | printed | extracted | 5.2 uV | 4.7 uV | 4.7 uV | thd |
 
-The OTA on its own, the phase margin from `signoff run signoff/ota.toml` in CI:
+The OTA on its own, the phase margin from `signoff run signoff/ota.toml` in the same CI run:
 
 | Figure | Specification | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -80,7 +80,12 @@ The common-mode loop's pairs sit at balance: the vcm halves carry 0.494 to 0.497
 every crossing of the specification's ranges, against the 0.475 to 0.525 that the plan allows, and every
 block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
 
-CI_SENTENCE
+A whole run of `.ci/run` on a fresh clone of commit 457ef44, with an empty HOME, draws the OTA, runs the
+119 unit tests and both sign-off configurations. It took 14.4 minutes on 8 cores and 74.6 CPU-minutes (user
+plus system time) and gave every figure in the tables above. Both configurations ended in SIGNOFF PASS. The
+three planted faults were caught: the large and small devices of one input pair exchanged in schematic and
+layout raise the model's THD at 200 mVpp to -24.9 to -26.8 dB, the common-mode inputs exchanged give
+cm_pm_ota a phase margin near -90 degrees, and the merged input wells fail LVS.
 
 Every binding row of the specification is met, on the extracted OTA where the specification asks for it,
 and so are both stretch goals. The list of open items is `signoff/pending`. It holds only the project's own
