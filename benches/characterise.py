@@ -12,9 +12,10 @@ OUTPUT_COMMON_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)
 BIAS_TOLERANCE = 0.1
 NOISE_RESISTANCE = 1e3
 
-# At the default abstol of 1 pA the sweep steps between points by up to a picoampere, four times the OTA's
-# third-harmonic current at typical. abstol 1e-16 needs reltol 1e-4: tighter, the solver fails or settles on
-# false points.
+# The points scatter about a smooth fit by about 0.03 pA rms at every tolerance tried, an eighth of the OTA's
+# third-harmonic current at typical, because the device models' own arithmetic sets it. Tighter abstol
+# only made the solver fall back on gmin and source stepping, while at 1e-13 every point of the three
+# corners converges without one.
 SWEEP_OPTIONS = "reltol=1e-4 abstol=1e-13 vntol=1e-9"
 
 TABLE_NAMES = "inp inn outp outn outp_current outn_current inp_current inn_current"

@@ -204,13 +204,13 @@ sweeps of the first grid. Measured against a polynomial of degree 11 along a swe
 input at tt, the scatter of the points was 0.02 to 0.03 pA rms for every setting tried, from the defaults
 (reltol 1e-3, abstol 1e-12) to reltol 3e-6 with abstol 1e-14, so no stepping of the kind expected
 appeared. The scatter comes from the device models' own arithmetic and does not fall with the tolerance.
-At fast_hot abstol 1e-14 still left source-stepping failures in the sweep, and abstol 1e-13 was the
-tightest setting that converged at every point of all three corners. The sweeps now run at reltol 1e-4,
+At fast_hot abstol 1e-14 still left source-stepping failures in the sweep. At abstol 1e-13 every point of
+the three corners converged without a fall-back (the sweep logs of the model and prediction runs). The sweeps now run at reltol 1e-4,
 abstol 1e-13 and vntol 1e-9 from a ``.nodeset`` of the default-tolerance solution. Each point's bias
 current must lie within 10% of the PTAT current, and the fit must leave at most 0.1 pA rms and 1 pA at any
 point over the inner half of the common-mode ranges, so a sweep that steps or lands on a false solution
-fails the bench. Over about 40,000 points the fit averages the scatter. Fits of the same fast_hot sweeps at
-abstol 1e-13 and at reltol 1e-3 with abstol 1e-14 gave a model THD of -62.58 and -62.68 dB.
+fails the bench. Over about 40,000 points the fit averages the scatter. On an earlier, narrower grid of fast_hot, fits of
+the sweeps at abstol 1e-13 and at reltol 1e-3 with abstol 1e-14 gave a model THD of -62.58 and -62.68 dB.
 
 Quasi-static model of the OTA
 -----------------------------
