@@ -115,7 +115,6 @@ class Filter:
 
     def solve_rest(self):
         def residual(voltages):
-            state = numpy.concatenate([voltages, numpy.zeros(8)])
             nodes = numpy.concatenate([[self.reference] * 2, voltages])
             return self.node_currents(nodes, nodes[numpy.array(INPUTS)]) * 1e9
 

@@ -155,10 +155,11 @@ class Dynamics:
         if not lag > 0 or not abs(lead) < lag:
             raise ModelError(f"the OTA's transconductance in {path} is not a lag (pole {lag:.3g} s, zero {lead:.3g} s)")
 
-        # a drive of 1 V differential puts 0.5 V on each terminal
+        # A drive of 1 V differential puts plus and minus 0.5 V on the terminals, so the difference of their
+        # currents is j omega C. An output's capacitance draws its current out of the node that the OTA feeds.
         low = numpy.argmin(numpy.abs(frequency - 10.0))
-        input_capacitance = ((value["input_inp"] - value["input_inn"]).imag / omega / 2)[low] * 2
-        output_capacitance = (-(value["output_outp"] - value["output_outn"]).imag / omega / 2)[low] * 2
+        input_capacitance = ((value["input_inp"] - value["input_inn"]).imag / omega)[low]
+        output_capacitance = (-(value["output_outp"] - value["output_outn"]).imag / omega)[low]
         if not input_capacitance > 0 or not output_capacitance > 0:
             raise ModelError(f"the OTA's terminal capacitance in {path} is not positive")
         return cls(float(lag), float(lead), float(input_capacitance), float(output_capacitance))

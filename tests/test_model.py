@@ -6,8 +6,8 @@ import pytest
 
 from benches import model as model_bench
 from model.capacitors import area_density, node_capacitance
-from model.filter import Filter, Nodes
-from model.ota import ModelError, Ota, read_table
+from model.filter import BOLTZMANN, Filter, Nodes
+from model.ota import Dynamics, ModelError, Ota, read_table
 
 CASES = Path(__file__).parent / "cases"
 DEGREES = (5, 2, 2, 2)
@@ -148,3 +148,35 @@ def test_full_swing_beyond_the_sweep(monkeypatch):
     monkeypatch.setattr(model_bench, "thd_at", thd_at)
     swing, found = model_bench.full_swing(None)
     assert not found and 0.44 < swing <= 0.45
+
+
+def test_admittance_gives_lag_and_capacitances():
+    dynamics = Dynamics.from_table(CASES / "ota_admittance.txt")
+    assert dynamics.lag == pytest.approx(220e-6, rel=1e-3)
+    assert dynamics.lead == pytest.approx(-25e-6, rel=1e-2)
+    assert dynamics.input_capacitance == pytest.approx(0.4e-12, rel=1e-6)
+    assert dynamics.output_capacitance == pytest.approx(0.15e-12, rel=1e-6)
+
+
+def test_admittance_short_of_the_band_fails(tmp_path):
+    lines = (CASES / "ota_admittance.txt").read_text().splitlines()
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(lines[:30]) + "\n")
+    with pytest.raises(ModelError, match="does not cover"):
+        Dynamics.from_table(path)
+
+
+def test_noise_of_an_ideal_biquad():
+    """Each OTA's outp - outn noise reaches the output through Gm / D from node x and s C1 / D from node y,
+    with D = s^2 C1 C2 + s C1 Gm + Gm^2, and the two source resistors through H = Gm^2 / D."""
+    ota = Ota.from_table(CASES / "linear_ota.txt", DEGREES)
+    first, second, density = 32e-12, 16e-12, 1e-13
+    filter = Filter(ota, Nodes(first, 0.0, second, 0.0), 0.5, 27.0)
+    frequency = numpy.geomspace(0.5, 300, 50)
+    total, grid, _ = filter.output_noise(frequency, numpy.full(50, density))
+
+    s = 2j * math.pi * grid
+    denominator = s**2 * first * second + s * first * TRANSCONDUCTANCE + TRANSCONDUCTANCE**2
+    power = 2 * density**2 * (numpy.abs(TRANSCONDUCTANCE / denominator) ** 2 + numpy.abs(s * first / denominator) ** 2)
+    power += 2 * 4 * BOLTZMANN * 300.15 * 10e3 * numpy.abs(TRANSCONDUCTANCE**2 / denominator) ** 2
+    assert total == pytest.approx(math.sqrt(numpy.trapezoid(power, grid)), rel=1e-4)
