@@ -29,7 +29,7 @@ def circuit(setup, held_outputs=True):
     their current from the supply. Without held_outputs, each output goes to vcm through a noiseless resistor.
     """
     if held_outputs:
-        outputs = [f"voutput_common output_common 0 {setup.vcm:.6g}", "voutput_half outp output_common 0",
+        outputs = [f"voutput_common output_common 0 {setup.vcm:.6g}", "voutput_half outp output_common 0 ac 0",
                    "eoutput_mirror outn output_common output_common outp 1"]
     else:
         outputs = [f"routput_p outp vcm {NOISE_RESISTANCE:g} noisy=0", f"routput_n outn vcm {NOISE_RESISTANCE:g} noisy=0"]
@@ -125,7 +125,7 @@ def noise(setup, name="ota_noise"):
 def admittance(setup, name="ota_admittance"):
     """Write NAME.txt, the OTA's four terminal currents per volt of a differential input and of a differential
     output, from 1 Hz to 10 kHz at rest, and return its path."""
-    circuit_text = circuit(setup).replace("voutput_half outp output_common 0", "voutput_half outp output_common 0 ac 0")
+    circuit_text = circuit(setup)
     start = spice.nodeset(setup, circuit_text, name)
     vectors = "i(voutput_half) i(eoutput_mirror) i(vinput_half) i(einput_mirror)"
     control = ["op", "ac dec 20 1 10k", f"wrdata {name}_input.txt {vectors}", "alter vinput_half ac = 0",
