@@ -56,10 +56,10 @@ cloadpy15 outpy15 0 2p
 cloadny15 outny15 0 2p
 
 * The core has no wire loads of its own, so each filter gets them here.
-xwiresx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 ibiasx0 0 wires
-xwiresx15 inpx15 innx15 outpx15 outnx15 xpx15 xnx15 ibiasx15 0 wires
-xwiresy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 ibiasy0 0 wires
-xwiresy15 inpy15 inny15 outpy15 outny15 xpy15 xny15 ibiasy15 0 wires
+xwiresx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 ibiasx0 vcmx0 0 wires
+xwiresx15 inpx15 innx15 outpx15 outnx15 xpx15 xnx15 ibiasx15 vcmx15 0 wires
+xwiresy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 ibiasy0 vcmy0 0 wires
+xwiresy15 inpy15 inny15 outpy15 outny15 xpy15 xny15 ibiasy15 vcmy15 0 wires
 
 .control
 set num_threads=1

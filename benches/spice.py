@@ -46,6 +46,11 @@ class Setup:
     netlist: Path
     folder: Path
     root: Path
+    input_cm: float = None  # common mode of the input sources, vcm where the run sets none
+
+    @property
+    def input_level(self):
+        return self.vcm if self.input_cm is None else self.input_cm
 
     @property
     def filter(self):
@@ -63,8 +68,9 @@ def setup(environment=None):
         raise SimulationError(f"{' '.join(missing)} not set, so this is not a run of signoff")
     try:
         supply, temperature, vcm = (float(environment[f"SIGNOFF_{name}"]) for name in ("VDD", "TEMP", "VCM"))
+        input_cm = float(environment["SIGNOFF_INPUT_CM"]) if environment.get("SIGNOFF_INPUT_CM") else None
     except ValueError:
-        raise SimulationError("SIGNOFF_VDD, SIGNOFF_TEMP or SIGNOFF_VCM is not a number") from None
+        raise SimulationError("SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_VCM or SIGNOFF_INPUT_CM is not a number") from None
 
     found = Setup(
         corner=environment["SIGNOFF_CORNER"],
@@ -77,6 +83,7 @@ def setup(environment=None):
         netlist=Path(environment["SIGNOFF_NETLIST"]).resolve(),
         folder=Path(environment["SIGNOFF_DIR"]).resolve(),
         root=Path.cwd(),
+        input_cm=input_cm,
     )
     for path in (found.header, found.netlist, found.filter):
         if not path.is_file():
@@ -97,11 +104,14 @@ class Tone:
     amplitude: float  # differential peak, at the source side of the input resistors
 
 
-def circuit(vcm, code, supply, temperature, tones=(), switched=False):
+def circuit(vcm, code, supply, temperature, tones=(), switched=False, input_cm=None, loads=True):
     """The filter with its sources and loads. The differential AC input is 1 V, split in antiphase.
 
     With switched, each trim pin is driven through its resistor by a source vtrimN, so that a search can alter the code.
+    The input sources sit at input_cm, vcm where it is None. Without loads the outputs are left for the caller's
+    converter.
     """
+    input_cm = vcm if input_cm is None else input_cm
     if not 0 <= code <= 15 or int(code) != code:
         raise SimulationError(f"trim code {code} is not one of 0 to 15")
     lines = [
@@ -129,11 +139,12 @@ def circuit(vcm, code, supply, temperature, tones=(), switched=False):
             lower = f"tone{number}{side}"
             lines.append(f"vtone{number}{side} {node} {lower} dc 0 sin(0 {sign * tone.amplitude / 2:.9e} {tone.frequency:.9g})")
             node = lower
-        lines.append(f"vcommon{side} {node} 0 dc {vcm:.6g} ac 0.5 {phase}")
+        lines.append(f"vcommon{side} {node} 0 dc {input_cm:.6g} ac 0.5 {phase}")
         lines.append(f"rinput{side} source{side} in{side} {INPUT_RESISTANCE}")
 
     # sampling capacitors of the converter
-    lines += [f"cloadp outp 0 {LOAD_CAPACITANCE}", f"cloadn outn 0 {LOAD_CAPACITANCE}"]
+    if loads:
+        lines += [f"cloadp outp 0 {LOAD_CAPACITANCE}", f"cloadn outn 0 {LOAD_CAPACITANCE}"]
     return "\n".join(lines)
 
 
@@ -199,7 +210,7 @@ def ac_response(setup, code, supply, temperature, name):
     """Differential response of the filter, outp - outn over the differential source, from 1 Hz to 10 kHz."""
     control = ["save outp outn sourcep sourcen", "op", "ac dec 50 1 10k", f"wrdata {name}.txt v(outp) v(outn) v(sourcep) v(sourcen)"]
     text = deck(setup, f"ac response of {setup} at code {code}, {supply:g} V, {temperature:g} C",
-                circuit(setup.vcm, code, supply, temperature), temperature, control)
+                circuit(setup.vcm, code, supply, temperature, input_cm=setup.input_cm), temperature, control)
     run(setup.folder, name, text, temperature, [f"{name}.txt"])
     return read_response(setup.folder / f"{name}.txt")
 
@@ -240,10 +251,10 @@ def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), 
     default-tolerance solution instead. ngspice holds the nodes there while it solves the operating point, and
     lets them go at the start of the transient (no uic, which would leave the models' inner nodes at 0 V).
     """
-    circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones)
+    circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones, input_cm=setup.input_cm)
     start = nodeset(setup, circuit_text, name, ".ic" if held else ".nodeset")
     wanted = list(dict.fromkeys(["outp", "outn", "sourcep", "sourcen", *(node.lower() for node in nodes)]))
-    control = [f"save {' '.join(wanted)}", f"tran {MAX_STEP} {stop:.9g} 0 {MAX_STEP}",
+    control = [f"save {' '.join(wanted)}", f"tran {MAX_STEP} {stop_text(stop)} 0 {MAX_STEP}",
                f"wrdata {name}.txt {' '.join(f'v({node})' for node in wanted)}"]
     text = deck(setup, f"transient of {setup} at code {code}, {setup.supply:g} V, {setup.temperature:g} C",
                 circuit_text, setup.temperature, control, options, [start])
@@ -251,9 +262,20 @@ def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), 
 
     columns = measure.read_wrdata(setup.folder / f"{name}.txt")
     time = measure.column(columns, "time")
-    if time[-1] < stop * (1 - 1e-9):
-        raise SimulationError(f"{name}.txt ends at {time[-1]:g} s, before {stop:g} s")
+    check_end(time, stop, f"{name}.txt")
     return time, {node: measure.column(columns, f"v({node})") for node in wanted}
+
+
+def stop_text(stop):
+    """A transient's stop time as the deck gives it, to 15 significant digits so that it is the time meant."""
+    return f"{stop:.15g}"
+
+
+def check_end(time, stop, name):
+    """Refuse a record that ends before its stop time, allowing for the 12 digits that wrdata writes."""
+    if len(time) == 0 or time[-1] < stop * (1 - 1e-11):
+        end = f"{time[-1]:.12g} s" if len(time) else "no time at all"
+        raise SimulationError(f"{name} ends at {end}, before {stop:.12g} s")
 
 
 def transient(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, held=False):

@@ -20,7 +20,7 @@ def circuit(setup, code, ramps, rail):
     bias = f"pwl(0 0 {RAMP:g} {current:.6e})" if ramps else f"{current:.6e}"
     lines = [
         "xcore inp inn outp outn xp xn xp xn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad_core",
-        "xwires inp inn outp outn xp xn ibias 0 wires",
+        "xwires inp inn outp outn xp xn ibias vcm 0 wires",
         "",
         f"vsupply vdd 0 {supply}",
         f"vreference reference 0 {setup.vcm:.6g}",
@@ -63,15 +63,14 @@ def record(setup, name, code, ramps, rail):
     # operating point, since nearly every node then floats, so the ramp starts skip it.
     start = " uic" if ramps else ""
     begin = RELEASE + EDGE if rail else 0.0
-    control = [f"save {' '.join(settle.NODES)}", f"tran {STEP} {begin + STOP:g} 0 {STEP}{start}", f"wrdata {name}.txt {nodes}"]
+    control = [f"save {' '.join(settle.NODES)}", f"tran {STEP} {spice.stop_text(begin + STOP)} 0 {STEP}{start}", f"wrdata {name}.txt {nodes}"]
     text = spice.deck(setup, f"start-up {name} of {setup}, {setup.supply:g} V, {setup.temperature:g} C",
                       circuit(setup, code, ramps, rail), setup.temperature, control, "method=gear reltol=1e-4")
     spice.run(setup.folder, name, text, setup.temperature, [f"{name}.txt"])
 
     columns = measure.read_wrdata(setup.folder / f"{name}.txt")
     time = measure.column(columns, "time")
-    if time[-1] < (begin + STOP) * (1 - 1e-9):
-        raise spice.SimulationError(f"{name}.txt ends at {time[-1]:g} s, before {begin + STOP:g} s")
+    spice.check_end(time, begin + STOP, f"{name}.txt")
 
     # time from the release
     kept = time >= begin - 1e-12

@@ -2,6 +2,7 @@ import math
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
 from benches import measure, spice, trim
@@ -79,6 +80,25 @@ def test_circuit_sets_the_code_supply_and_sources():
         spice.circuit(0.5, 16, 1.0, 27)
 
 
+def test_circuit_moves_only_the_input_common_mode_and_can_leave_the_load_out():
+    text = spice.circuit(0.5, 8, 1.0, 27, input_cm=0.45, loads=False)
+    assert re.search(r"(?m)^vcommonp sourcep 0 dc 0\.45 ac 0\.5 0$", text)
+    assert re.search(r"(?m)^vcommonn sourcen 0 dc 0\.45 ac 0\.5 180$", text)
+    assert re.search(r"(?m)^vreference reference 0 0\.5$", text)
+    assert not re.search(r"(?m)^cload", text)
+
+
+def test_stop_time_is_written_in_full_and_a_whole_record_is_kept():
+    stop = 20e-3 + 2 / 150
+    assert float(spice.stop_text(stop)) == pytest.approx(stop, rel=1e-14)
+    written = float(f"{stop:.12g}")
+    spice.check_end(numpy.array([0.0, written]), stop, "record")
+    with pytest.raises(spice.SimulationError, match="before"):
+        spice.check_end(numpy.array([0.0, stop - 25e-6]), stop, "record")
+    with pytest.raises(spice.SimulationError, match="no time"):
+        spice.check_end(numpy.array([]), stop, "record")
+
+
 def test_setup_needs_signoff():
     with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
         spice.setup({"SIGNOFF_VDD": "1.0"})
@@ -97,6 +117,7 @@ def test_deck_overrides_the_header_after_including_it(tmp_path):
         patch.chdir(folder)
         setup = spice.setup(environment)
     assert (setup.supply, setup.temperature) == (1.1, 70.0)
+    assert setup.input_cm is None and setup.input_level == 0.5
     lines = spice.deck(setup, "check", "", 27, ["op"], spice.TRANSIENT_OPTIONS).split("\n")
     header = lines.index(f'.include "{folder / "header.spice"}"')
     assert header < lines.index(".temp 27") and header < lines.index(".options " + spice.TRANSIENT_OPTIONS)
