@@ -13,11 +13,11 @@ packages:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q $(PACKAGES)
 
 # response of the filter at typical
-response: packages
+response: packages layout
 	signoff sim signoff/durabiquad.toml trim --corner tt --at vdd=1.0 --at temp=27 --out build/response
 	@cat build/response/spec/trim/*/command.log
 
-test: packages layout rules
+test: packages layout
 	$(PYTHON) -m pytest -q tests
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "signoff run $$configuration"; \
@@ -37,7 +37,7 @@ layout:
 crossings: packages
 	$(PYTHON) -m benches.crossings --jobs $(or $(JOBS),4) --out build/crossings
 
-# the project's own measure of LU.b and the wide-line spaces, which fails on a miss
+# the project's own measure of LU.b and the wide-line spaces, which fails on a miss; signoff runs it as a bench too
 rules: layout
 	$(LAYOUT_PYTHON) layout/rules.py build/layout/ota.gds
 

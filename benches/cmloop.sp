@@ -12,7 +12,7 @@ xx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 sensepx0 sensenx0 outpx0 outnx0 vcmx0 ib
 rtrimx0 trimx0 0 10k
 vinjectpx0 sensepx0 xpx0 dc 0 ac 1
 vinjectnx0 sensenx0 xnx0 dc 0 ac 1
-rreferencex0 common vcmx0 1meg
+rreferencex0 common vcmx0 2meg
 bbiasx0 vdd ibiasx0 i=10n*(temper+273.15)/300.15
 rinputpx0 common inpx0 10k
 rinputnx0 common innx0 10k
@@ -24,7 +24,7 @@ xx15 inpx15 innx15 outpx15 outnx15 xpx15 xnx15 sensepx15 sensenx15 outpx15 outnx
 rtrimx15 trimx15 vdd 10k
 vinjectpx15 sensepx15 xpx15 dc 0 ac 1
 vinjectnx15 sensenx15 xnx15 dc 0 ac 1
-rreferencex15 common vcmx15 1meg
+rreferencex15 common vcmx15 2meg
 bbiasx15 vdd ibiasx15 i=10n*(temper+273.15)/300.15
 rinputpx15 common inpx15 10k
 rinputnx15 common innx15 10k
@@ -36,7 +36,7 @@ xy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 xpy0 xny0 sensepy0 senseny0 vcmy0 ibiasy
 rtrimy0 trimy0 0 10k
 vinjectpy0 sensepy0 outpy0 dc 0 ac 1
 vinjectny0 senseny0 outny0 dc 0 ac 1
-rreferencey0 common vcmy0 1meg
+rreferencey0 common vcmy0 2meg
 bbiasy0 vdd ibiasy0 i=10n*(temper+273.15)/300.15
 rinputpy0 common inpy0 10k
 rinputny0 common inny0 10k
@@ -48,7 +48,7 @@ xy15 inpy15 inny15 outpy15 outny15 xpy15 xny15 xpy15 xny15 sensepy15 senseny15 v
 rtrimy15 trimy15 vdd 10k
 vinjectpy15 sensepy15 outpy15 dc 0 ac 1
 vinjectny15 senseny15 outny15 dc 0 ac 1
-rreferencey15 common vcmy15 1meg
+rreferencey15 common vcmy15 2meg
 bbiasy15 vdd ibiasy15 i=10n*(temper+273.15)/300.15
 rinputpy15 common inpy15 10k
 rinputny15 common inny15 10k

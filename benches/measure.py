@@ -244,6 +244,12 @@ def phase_margin(frequency, loop_gain):
     phase = numpy.degrees(numpy.unwrap(numpy.angle(loop_gain)))
     share = math.log(magnitude[before]) / math.log(magnitude[before] / magnitude[after])
     at_crossing = phase[before] + share * (phase[after] - phase[before])
+
+    # A loop whose broken parts are stable lags by 0 to 360 degrees at its crossing. A lead there means that the
+    # break left another loop closed that is unstable on its own, and no margin read from this loop means anything.
+    if not -360 <= at_crossing <= 0:
+        raise MeasurementError(f"the loop gain's phase at its crossing is {at_crossing:.0f} degrees, outside -360 to 0, so the "
+                               "loop cannot be judged from this break")
     return 180 + at_crossing
 
 

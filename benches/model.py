@@ -92,6 +92,13 @@ def transistor_common_mode(measured):
     return found
 
 
+def ratio_db(modelled, simulated):
+    """modelled over simulated in dB, for two amplitudes that must both be positive and finite."""
+    if not (math.isfinite(modelled) and math.isfinite(simulated) and modelled > 0 and simulated > 0):
+        raise measure.MeasurementError(f"a ripple of {modelled:.4g} V against {simulated:.4g} V has no ratio")
+    return 20 * math.log10(modelled / simulated)
+
+
 def main():
     try:
         setup = spice.setup()
@@ -108,6 +115,7 @@ def main():
         # transistors, the same run as the thd bench
         measured = thd.measure_filter(setup, code)
         transistor_common = transistor_common_mode(measured)
+        ratios = {node: ratio_db(model_common[node][0], transistor_common[node][0]) for node in ("x", "y")}
 
         swing, found = full_swing(filter)
     except (spice.SimulationError, measure.MeasurementError, trim.SearchError, thd.FloorError, ModelError) as error:
@@ -124,6 +132,8 @@ def main():
             print(f"* node {node} {harmonic * FREQUENCY:5g} Hz {1e3 * modelled:9.4f} {1e3 * simulated:9.4f}")
         print(f"ripple_{node}_mv = {1e3 * model_common[node][0]:.4g}")
         print(f"ripple_{node}_transistor_mv = {1e3 * transistor_common[node][0]:.4g}")
+        print(f"* node {node}, 40 Hz ripple of the model over the transistors'")
+        print(f"ripple_ratio_db = {ratios[node]:.4g}")
 
     print(f"* THD at {1000 * LEVEL:g} mVpp and {FREQUENCY:g} Hz: model over {RECORD_PERIODS} periods, transistors with "
           f"a floor of {1e6 * measured.floor:.3g} uV")

@@ -13,7 +13,7 @@ durabiquad one OTA's common-mode loop, loaded as on node x and on node y at code
 
 vsupply vdd 0 {vdd}
 vcommon common 0 {vcm}
-rreference common vcm 1meg
+rreference common vcm 2meg
 bbias vdd ibias i=10n*(temper+273.15)/300.15
 xbias ibias ib_x0 ib_x15 ib_y0 ib_y15 vdd 0 bias
 rcodelow codelow 0 10k

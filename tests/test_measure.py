@@ -199,6 +199,15 @@ def test_phase_margin_refuses_positive_feedback_and_a_missing_crossing():
         measure.phase_margin(frequency, two_pole_loop(frequency, dc_gain=0.5))
 
 
+def test_phase_margin_refuses_a_lead_at_the_crossing():
+    frequency = sweep(0.1, 1e6, 40)
+    lead = numpy.exp(1j * numpy.radians(150 * frequency / (frequency + 1)))
+    with pytest.raises(measure.MeasurementError, match="outside -360 to 0"):
+        measure.phase_margin(frequency, two_pole_loop(frequency) * lead)
+    slight = numpy.exp(1j * numpy.radians(60 * frequency / (frequency + 1)))
+    assert measure.phase_margin(frequency, two_pole_loop(frequency) * slight) == pytest.approx(180 - 90 - 5.7 + 60, abs=1)
+
+
 def test_phase_margin_refuses_garbled_input():
     frequency = sweep(0.1, 1e6, 40)
     loop = two_pole_loop(frequency)

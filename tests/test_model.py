@@ -5,6 +5,7 @@ import numpy
 import pytest
 
 from benches import model as model_bench
+from benches.measure import MeasurementError
 from model.capacitors import area_density, node_capacitance
 from model.filter import BOLTZMANN, Filter, Nodes
 from model.ota import Dynamics, ModelError, Ota, read_table
@@ -180,3 +181,11 @@ def test_noise_of_an_ideal_biquad():
     power = 2 * density**2 * (numpy.abs(TRANSCONDUCTANCE / denominator) ** 2 + numpy.abs(s * first / denominator) ** 2)
     power += 2 * 4 * BOLTZMANN * 300.15 * 10e3 * numpy.abs(TRANSCONDUCTANCE**2 / denominator) ** 2
     assert total == pytest.approx(math.sqrt(numpy.trapezoid(power, grid)), rel=1e-4)
+
+
+def test_ripple_ratio_has_its_sign_and_refuses_a_missing_ripple():
+    assert model_bench.ratio_db(2e-4, 1e-4) == pytest.approx(6.0206, abs=1e-4)
+    assert model_bench.ratio_db(1e-4, 2e-4) == pytest.approx(-6.0206, abs=1e-4)
+    for modelled, simulated in ((1e-4, 0.0), (0.0, 1e-4), (math.nan, 1e-4), (1e-4, -1e-4)):
+        with pytest.raises(MeasurementError):
+            model_bench.ratio_db(modelled, simulated)
