@@ -1,4 +1,4 @@
-durabiquad common-mode loops of nodes x and y at codes 0 and 15
+durabiquad common-mode loops of nodes x and y at codes 0 and 15, node y with and without the converter
 .include cells/durabiquad.spice
 
 * Each filter breaks the two loops of one node. A common-mode source between the node and the sense
@@ -55,11 +55,36 @@ rinputny15 common inny15 10k
 cloadpy15 outpy15 0 2p
 cloadny15 outny15 0 2p
 
+* The converter's sampling capacitor is connected to the output only during its acquisitions, so node y's
+* loops must also hold without it.
+
+* node y, code 0, converter disconnected
+xyopen0 inpyopen0 innyopen0 outpyopen0 outnyopen0 xpyopen0 xnyopen0 xpyopen0 xnyopen0 sensepyopen0 sensenyopen0 vcmyopen0 ibiasyopen0 trimyopen0 trimyopen0 trimyopen0 trimyopen0 vdd 0 durabiquad_core
+rtrimyopen0 trimyopen0 0 10k
+vinjectpyopen0 sensepyopen0 outpyopen0 dc 0 ac 1
+vinjectnyopen0 sensenyopen0 outnyopen0 dc 0 ac 1
+rreferenceyopen0 common vcmyopen0 1meg
+bbiasyopen0 vdd ibiasyopen0 i=10n*(temper+273.15)/300.15
+rinputpyopen0 common inpyopen0 10k
+rinputnyopen0 common innyopen0 10k
+
+* node y, code 15, converter disconnected
+xyopen15 inpyopen15 innyopen15 outpyopen15 outnyopen15 xpyopen15 xnyopen15 xpyopen15 xnyopen15 sensepyopen15 sensenyopen15 vcmyopen15 ibiasyopen15 trimyopen15 trimyopen15 trimyopen15 trimyopen15 vdd 0 durabiquad_core
+rtrimyopen15 trimyopen15 vdd 10k
+vinjectpyopen15 sensepyopen15 outpyopen15 dc 0 ac 1
+vinjectnyopen15 sensenyopen15 outnyopen15 dc 0 ac 1
+rreferenceyopen15 common vcmyopen15 1meg
+bbiasyopen15 vdd ibiasyopen15 i=10n*(temper+273.15)/300.15
+rinputpyopen15 common inpyopen15 10k
+rinputnyopen15 common innyopen15 10k
+
 * The core has no wire loads of its own, so each filter gets them here.
 xwiresx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 ibiasx0 vcmx0 0 wires
 xwiresx15 inpx15 innx15 outpx15 outnx15 xpx15 xnx15 ibiasx15 vcmx15 0 wires
 xwiresy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 ibiasy0 vcmy0 0 wires
 xwiresy15 inpy15 inny15 outpy15 outny15 xpy15 xny15 ibiasy15 vcmy15 0 wires
+xwiresyopen0 inpyopen0 innyopen0 outpyopen0 outnyopen0 xpyopen0 xnyopen0 ibiasyopen0 vcmyopen0 0 wires
+xwiresyopen15 inpyopen15 innyopen15 outpyopen15 outnyopen15 xpyopen15 xnyopen15 ibiasyopen15 vcmyopen15 0 wires
 
 .control
 set num_threads=1
@@ -67,9 +92,11 @@ set wr_singlescale
 set wr_vecnames
 save xpx0 xnx0 sensepx0 sensenx0 xpx15 xnx15 sensepx15 sensenx15
 + outpy0 outny0 sensepy0 senseny0 outpy15 outny15 sensepy15 senseny15
++ outpyopen0 outnyopen0 sensepyopen0 sensenyopen0 outpyopen15 outnyopen15 sensepyopen15 sensenyopen15
 ac dec 40 0.1 1meg
 wrdata cmloop.txt
 + v(xpx0) v(xnx0) v(sensepx0) v(sensenx0) v(xpx15) v(xnx15) v(sensepx15) v(sensenx15)
 + v(outpy0) v(outny0) v(sensepy0) v(senseny0) v(outpy15) v(outny15) v(sensepy15) v(senseny15)
++ v(outpyopen0) v(outnyopen0) v(sensepyopen0) v(sensenyopen0) v(outpyopen15) v(outnyopen15) v(sensepyopen15) v(sensenyopen15)
 .endc
 .end

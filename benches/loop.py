@@ -11,6 +11,8 @@ FILTER_LOOPS = [("node x, code 0", ("xpx0", "xnx0"), ("sensepx0", "sensenx0")),
                 ("node x, code 15", ("xpx15", "xnx15"), ("sensepx15", "sensenx15")),
                 ("node y, code 0", ("outpy0", "outny0"), ("sensepy0", "senseny0")),
                 ("node y, code 15", ("outpy15", "outny15"), ("sensepy15", "senseny15"))]
+OPEN_LOOPS = [("node y, code 0, converter disconnected", ("outpyopen0", "outnyopen0"), ("sensepyopen0", "sensenyopen0")),
+              ("node y, code 15, converter disconnected", ("outpyopen15", "outnyopen15"), ("sensepyopen15", "sensenyopen15"))]
 
 
 def margin(frequency, loop_gain):
@@ -34,16 +36,19 @@ def margins(path, loops):
     return found
 
 
-def report(bench, loops):
+def report(bench, loops, others=()):
+    """Print each loop's margin as pm_deg, then each loop of others, a list of (figure, loops), as its figure."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    groups = [("pm_deg", loops), *others]
     try:
-        found = margins(folder / f"{bench}.txt", loops)
+        found = [(figure, margins(folder / f"{bench}.txt", group)) for figure, group in groups]
     except measure.MeasurementError as error:
         sys.exit(f"{bench} bench failed: {error}")
-    for name, value in found:
-        print(f"* {name}")
-        print(f"pm_deg = {value:.4g}")
+    for figure, group in found:
+        for name, value in group:
+            print(f"* {name}")
+            print(f"{figure} = {value:.4g}")
 
 
 if __name__ == "__main__":
-    report("cmloop", FILTER_LOOPS)
+    report("cmloop", FILTER_LOOPS, [("pm_open_deg", OPEN_LOOPS)])

@@ -20,6 +20,23 @@ XPI1 trim1_bar trim1 vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
 XNI0 trim0_bar trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
 XPI0 trim0_bar trim0 vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
 
+* pull-downs
+* An open pin is held at 0 by a keeper that the pin's own inverted level turns on. An lv nMOS of any length
+* leaks 0.3 to 3 nA at ff and 70 C with its gate on its source, so the keeper returns to a copy of the pin
+* from a second inverter rather than to vss. With the pin driven high both its ends then sit at vdd.
+XNK3 trim3 trim3_bar trim3_copy vss sg13_lv_nmos w=0.15u l=3u $ at most 6.4 uA against the pin's driver at ff, and short enough that its gate leaks under 1 nA there
+XNC3 trim3_copy trim3_bar vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
+XPC3 trim3_copy trim3_bar vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
+XNK2 trim2 trim2_bar trim2_copy vss sg13_lv_nmos w=0.15u l=3u $ as XNK3
+XNC2 trim2_copy trim2_bar vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
+XPC2 trim2_copy trim2_bar vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
+XNK1 trim1 trim1_bar trim1_copy vss sg13_lv_nmos w=0.15u l=3u $ as XNK3
+XNC1 trim1_copy trim1_bar vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
+XPC1 trim1_copy trim1_bar vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
+XNK0 trim0 trim0_bar trim0_copy vss sg13_lv_nmos w=0.15u l=3u $ as XNK3
+XNC0 trim0_copy trim0_bar vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
+XPC0 trim0_copy trim0_bar vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
+
 * trim array
 * A selected unit's bottom plate goes to vcm through a transmission gate. A deselected plate floats
 * behind gates held 0.4 V or more beyond both terminals, so it follows the node and adds almost nothing.

@@ -222,3 +222,24 @@ biquad's Q and its cut-off. Its well and output terminals also add 0.42 and 0.14
 nodes. The model now reads the OTA's admittance from an AC run of the same circuit. The inputs reach the
 fitted currents through a pole and a zero fitted to the transconductance from 1 to 300 Hz, and the terminal
 capacitances join the arrays' on each node. The model's cut-off at code 8 and tt is then 148.4 Hz.
+
+Open trim pins
+--------------
+
+The trim pins of the first arrays had no defined level of their own. In a start from a 100 us supply ramp
+with all four pins open (powerup bench) the pins drifted up on the gate leakage of their devices, to
+0.48 V at tt and 0.62 V at fast_hot after 20 ms, and the supply current was still moving at 2.1 uA and
+3.3 uA, above the specification's 1.5 uA, because each pin's two inverters conduct near mid-rail. Each
+array now holds its own pins with a keeper that the pin's inverted level turns on.
+
+The first keeper went from the pin to vss. With its gate on its source and 1.1 V across it, an lv nMOS of
+0.15 um width leaks 0.27 nA at 0.13 um of length and 1.1 nA at 10 um at ff and 70 C, where a pin driven high
+should carry picoamperes. The threshold of the lv devices falls with length, so no length helps, and a
+stack of one long and two short keepers still leaked 60 pA. The keeper now returns to a copy of the pin
+made by a second inverter, so that both its ends sit at vdd while the pin is driven high. It then adds
+0.8 pA to the current of a pin driven high at ff and 70 C. A keeper of 10 um length then leaked 2.2 nA
+through its gate into each low pin of each array at ff and 70 C, which every pin held at 0 costs in supply
+current. At 3 um it leaks 0.7 nA and sinks at most 6.4 uA from the pin's driver. These figures come from
+operating points of single devices and of one array at ff, 1.1 V and 70 C. With the keepers the open
+pins settle within 0.06 mV of vss at the three corners, and the supply current is 0.200 uA at slow_cold,
+0.219 uA at tt and 0.248 uA at fast_hot (powerup bench).
