@@ -12,7 +12,7 @@ xx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 sensepx0 sensenx0 outpx0 outnx0 vcmx0 ib
 rtrimx0 trimx0 0 10k
 vinjectpx0 sensepx0 xpx0 dc 0 ac 1
 vinjectnx0 sensenx0 xnx0 dc 0 ac 1
-rreferencex0 common vcmx0 2meg
+rreferencex0 common vcmx0 1meg
 bbiasx0 vdd ibiasx0 i=10n*(temper+273.15)/300.15
 rinputpx0 common inpx0 10k
 rinputnx0 common innx0 10k
@@ -24,7 +24,7 @@ xx15 inpx15 innx15 outpx15 outnx15 xpx15 xnx15 sensepx15 sensenx15 outpx15 outnx
 rtrimx15 trimx15 vdd 10k
 vinjectpx15 sensepx15 xpx15 dc 0 ac 1
 vinjectnx15 sensenx15 xnx15 dc 0 ac 1
-rreferencex15 common vcmx15 2meg
+rreferencex15 common vcmx15 1meg
 bbiasx15 vdd ibiasx15 i=10n*(temper+273.15)/300.15
 rinputpx15 common inpx15 10k
 rinputnx15 common innx15 10k
@@ -36,7 +36,7 @@ xy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 xpy0 xny0 sensepy0 senseny0 vcmy0 ibiasy
 rtrimy0 trimy0 0 10k
 vinjectpy0 sensepy0 outpy0 dc 0 ac 1
 vinjectny0 senseny0 outny0 dc 0 ac 1
-rreferencey0 common vcmy0 2meg
+rreferencey0 common vcmy0 1meg
 bbiasy0 vdd ibiasy0 i=10n*(temper+273.15)/300.15
 rinputpy0 common inpy0 10k
 rinputny0 common inny0 10k
@@ -48,7 +48,7 @@ xy15 inpy15 inny15 outpy15 outny15 xpy15 xny15 xpy15 xny15 sensepy15 senseny15 v
 rtrimy15 trimy15 vdd 10k
 vinjectpy15 sensepy15 outpy15 dc 0 ac 1
 vinjectny15 senseny15 outny15 dc 0 ac 1
-rreferencey15 common vcmy15 2meg
+rreferencey15 common vcmy15 1meg
 bbiasy15 vdd ibiasy15 i=10n*(temper+273.15)/300.15
 rinputpy15 common inpy15 10k
 rinputny15 common inny15 10k
@@ -63,7 +63,7 @@ xyopen0 inpyopen0 innyopen0 outpyopen0 outnyopen0 xpyopen0 xnyopen0 xpyopen0 xny
 rtrimyopen0 trimyopen0 0 10k
 vinjectpyopen0 sensepyopen0 outpyopen0 dc 0 ac 1
 vinjectnyopen0 sensenyopen0 outnyopen0 dc 0 ac 1
-rreferenceyopen0 common vcmyopen0 2meg
+rreferenceyopen0 common vcmyopen0 1meg
 bbiasyopen0 vdd ibiasyopen0 i=10n*(temper+273.15)/300.15
 rinputpyopen0 common inpyopen0 10k
 rinputnyopen0 common innyopen0 10k
@@ -73,7 +73,7 @@ xyopen15 inpyopen15 innyopen15 outpyopen15 outnyopen15 xpyopen15 xnyopen15 xpyop
 rtrimyopen15 trimyopen15 vdd 10k
 vinjectpyopen15 sensepyopen15 outpyopen15 dc 0 ac 1
 vinjectnyopen15 sensenyopen15 outnyopen15 dc 0 ac 1
-rreferenceyopen15 common vcmyopen15 2meg
+rreferenceyopen15 common vcmyopen15 1meg
 bbiasyopen15 vdd ibiasyopen15 i=10n*(temper+273.15)/300.15
 rinputpyopen15 common inpyopen15 10k
 rinputnyopen15 common innyopen15 10k

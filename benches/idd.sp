@@ -6,7 +6,7 @@ xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad
 * supplies and references
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}
-rreference reference vcm 2meg
+rreference reference vcm 1meg
 * The PTAT bias current is drawn from vdd, so it counts in the supply current.
 bbias vdd ibias i=10n*(temper+273.15)/300.15
 

@@ -8,7 +8,7 @@ bbias15 vdd ibias15 i=10n*(temper+273.15)/300.15
 
 * code 0
 xfilter0 inp0 inn0 outp0 outn0 vcm0 ibias0 low low low low vdd 0 durabiquad
-rreference0 reference pin0 2meg
+rreference0 reference pin0 1meg
 vpin0 pin0 vcm0 0
 rinputp0 reference inp0 10k
 rinputn0 reference inn0 10k
@@ -18,7 +18,7 @@ cloadn0 outn0 0 2p
 
 * code 15
 xfilter15 inp15 inn15 outp15 outn15 vcm15 ibias15 high high high high vdd 0 durabiquad
-rreference15 reference pin15 2meg
+rreference15 reference pin15 1meg
 vpin15 pin15 vcm15 0
 rinputp15 reference inp15 10k
 rinputn15 reference inn15 10k
@@ -34,11 +34,11 @@ save i(vpin0) i(vpin15) vcm0 vcm15
 tran 50u 20m
 meas tran pin0 avg i(vpin0) from=15m to=20m
 meas tran pin15 avg i(vpin15) from=15m to=20m
-let code0_na = -pin0*1e9
-let code15_na = -pin15*1e9
+let pin_na = -pin0*1e9
 echo "* code 0, current out of the pin"
-print code0_na
+print pin_na
+let pin_na = -pin15*1e9
 echo "* code 15"
-print code15_na
+print pin_na
 .endc
 .end

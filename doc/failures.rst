@@ -243,3 +243,29 @@ current. At 3 um it leaks 0.7 nA and sinks at most 6.4 uA from the pin's driver.
 operating points of single devices and of one array at ff, 1.1 V and 70 C. With the keepers the open
 pins settle within 0.06 mV of vss at the three corners, and the supply current is 0.200 uA at slow_cold,
 0.219 uA at tt and 0.248 uA at fast_hot (powerup bench).
+
+Reference resistance and the selected plates
+--------------------------------------------
+
+The selected trim units return their plates to vcm, so the common mode of x and y reaches the vcm pin
+through up to 48 pF, and a resistance in the reference turns that current into a movement of the loops'
+own reference. With the two loops of one node broken at their sense inputs, this path forms a second loop
+around the broken one whose gain grows with the resistance. At fast_hot and code 15 the cmloop bench gave
+node y 85.0 degrees behind 1 kohm, 87.0 behind 1 Mohm, 76.0 behind 2 Mohm and 66.0 behind 3 Mohm, where the least margin at tt was 63.7
+degrees, and behind 5, 10 and 20 Mohm node x's loop led by 200 degrees or more at its crossing, which the margin
+function then turned into 386 to 426 degrees. A step of the reference through 20 Mohm at
+fast_hot and code 15 overshot by 40% and settled within 1.5 ms, so the closed circuit stayed stable while
+its loops could no longer be judged from the break. The cause is the reference's impedance, which the
+plates' return makes part of every loop. The margin function now refuses a loop whose phase leads at its
+crossing, and the datasheet limits the reference to 1 Mohm, where the path shifts the measured margin by
+a few degrees. A decoupling capacitor on vcm damps the closed circuit but cannot mend the measure, since
+the path's gain at low frequency is set by the resistance alone.
+
+Loop bench with one reference for four copies
+---------------------------------------------
+
+The otaloop bench fed the vcm pins of its four OTA copies through one shared 1 Mohm resistor. The plates
+of the code 15 copies then moved the reference of the code 0 copies, and since every copy's test source
+runs at once, each copy's measure held part of the others' responses. At tt the least margin was 68.9
+degrees with the shared resistor and 80.6 degrees with a resistor for each copy (``signoff sim
+signoff/ota.toml otaloop --corner tt``). Each copy now has its own.
