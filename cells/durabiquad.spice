@@ -34,6 +34,20 @@ coutp outp vss 60f $ ota_fwd, ota_q, ota_fb wells, cap_y and the output pin
 coutn outn vss 60f $ as coutp
 cibias ibias vss 20f $ bias pin to the bank
 cvcm vcm vss 100f $ pin to the four OTAs and the 16 switch pairs of both arrays, about 1000 um
+
+* input wells
+* The extraction of the drawn OTA holds no n-well junction, so each input well gets the kit's n-well
+* to substrate diode here. A well is two islands of 22.7 by 18.4 um in the drawn OTA, and w, l and mf
+* give its drawn area of 835.36 um2 and perimeter of 164.4 um. Unlike the wire loads, the diodes stay
+* when the top is drawn, since its extraction leaves them out as well.
+xwell_inp inp vss ddnwpsub w=22.7u l=18.4u mf=2 $ ota_in's inp well, 116 fF at 0.5 V and 27 C, 3 pA at 70 C
+xwell_inn inn vss ddnwpsub w=22.7u l=18.4u mf=2 $ ota_in's inn well, as xwell_inp
+xwell_xp xp vss ddnwpsub w=22.7u l=18.4u mf=2 $ ota_fwd's inp well, as xwell_inp
+xwell_xn xn vss ddnwpsub w=22.7u l=18.4u mf=2 $ ota_fwd's inn well, as xwell_inp
+xwell_outp_fb outp vss ddnwpsub w=22.7u l=18.4u mf=2 $ ota_fb's inp well, as xwell_inp
+xwell_outn_fb outn vss ddnwpsub w=22.7u l=18.4u mf=2 $ ota_fb's inn well, as xwell_inp
+xwell_outp_q outp vss ddnwpsub w=22.7u l=18.4u mf=2 $ ota_q's inp well, as xwell_inp
+xwell_outn_q outn vss ddnwpsub w=22.7u l=18.4u mf=2 $ ota_q's inn well, as xwell_inp
 .ends wires
 
 * The four bias currents run inside the core, so their loads sit in it and are dropped with the others.

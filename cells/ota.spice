@@ -19,10 +19,10 @@ XT2N source2n ib vdd vdd sg13_lv_pmos w=0.9u l=140u $ as XT1P
 * Pair 1 has the small device on inp, pair 2 the large one, so the two pairs are offset in opposite
 * directions and their third-order terms cancel. The devices on inp share the n-well inp, those on inn
 * the n-well inn.
-XM1P drainp gate source1p inp sg13_lv_pmos w=2u l=15u $ small device, 30 um2, long for matching and low flicker noise
-XM1N drainn gate source1n inn sg13_lv_pmos w=10u l=15u ng=5 $ large device, five fingers of the small one, ratio 5 sets the cancellation with the degeneration
-XM2P drainp gate source2p inp sg13_lv_pmos w=10u l=15u ng=5 $ as XM1N
-XM2N drainn gate source2n inn sg13_lv_pmos w=2u l=15u $ as XM1P
+XM1P drainp gate source1p inp sg13_lv_pmos w=2u l=15u ng=2 $ small device, two 1 um fingers, 30 um2, long for matching and low flicker noise
+XM1N drainn gate source1n inn sg13_lv_pmos w=10u l=15u ng=10 $ large device, ten 1 um fingers, ratio 5 sets the cancellation with the degeneration
+XM2P drainp gate source2p inp sg13_lv_pmos w=10u l=15u ng=10 $ as XM1N
+XM2N drainn gate source2n inn sg13_lv_pmos w=2u l=15u ng=2 $ as XM1P
 
 * degeneration
 XR1 source1p source1n vss rhigh w=0.5u l=507u $ 1.5 Mohm, with the width ratio 5 it places the cancellation at 200 mVpp

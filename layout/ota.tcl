@@ -60,12 +60,14 @@ set devices {
 # (rhigh). -NAME is a dummy of NAME's unit: a resistor with both ends on its bulk, or for a
 # MOS a gate of its size on its bulk rail with no diffusion under it. A MOS dummy with all four terminals on
 # one net stalls ngspice's Newton iterations at the tolerances of the THD benches, and one
-# with its gate on the other rail leaks about 175 nA an OTA through its thin oxide. The input
-# wells hold no dummies. The first tier lies below the wiring bus
+# with its gate on the other rail leaks about 175 nA an OTA through its thin oxide. A bar
+# starts a new n-well on the same bulk. The first tier lies below the wiring bus
 # and the second above it.
-# Each input device has a tail of its own and so the same transconductance. The quad
-# cancels a linear gradient when the centroids of XM1P and XM2P add up to those of XM1N
-# and XM2N, which the input order meets exactly along its one column.
+# Each input pair is common-centroid on its own, so a gradient moves neither pair's offset and
+# the level at which their third-order terms cancel stays put. Each well is split into two equal
+# islands in the order inp, inn, inn, inp, and every input device has half its fingers in each
+# island of its well, mirrored about the centre of the column. The islands of one net are joined
+# through their ties and are equal, so both wells have the same area and perimeter.
 set tiers {
     {
         rails {-XCT1P XCT1P XCT2N XNCP1 XNON1 XNDP1 XNDN1 XNOP1 XNCN1 XCT2P XCT1N -XCT1N XNG1}
@@ -74,9 +76,10 @@ set tiers {
         sources {-XT1P XT1P XT2N XT2P XT1N -XT1N -XPMP1 XPMP1 XPON1 XPOP1 XPMN1 -XPMN1
             -XPD XPD XPG -XPG}
         degeneration {-XR1 XR1 XR2 XR2 XR1 XR1 XR2 XR2 XR1 XR1 XR2 XR2 XR1 -XR1}
-        input {XM2N
-            XM2P XM2P XM2P XM2P XM2P XM1P
-            XM1N XM1N XM1N XM1N XM1N}
+        input {-XM2P XM2P XM2P XM1P XM2P XM2P XM2P -XM2P |
+            -XM1N XM1N XM1N XM2N XM1N XM1N XM1N -XM1N |
+            -XM1N XM1N XM1N XM1N XM2N XM1N XM1N -XM1N |
+            -XM2P XM2P XM2P XM2P XM1P XM2P XM2P -XM2P}
         cascodes {-XCT1P2 XCT1P2 XCT2N2 XNCP2 XNON2 XNDP2 XNDN2 XNOP2 XNCN2 XCT2P2 XCT1N2 -XCT1N2}
         common {-XCSP XCSP XCVN XCVP XCSN -XCSN XNG2}
         mirrors {-XPMP2 XPMP2 XPON2 XPOP2 XPMN2 -XPMN2}
@@ -85,6 +88,10 @@ set tiers {
     }
 }
 set ports {inp inn outp outn senp senn vcm ib vdd vss}
+
+# The input fingers are packed between ties at the ends of each island, so that each finger has a
+# gate on either side, the dummies' or its neighbours'.
+set packed {input}
 
 set pitch 0.8
 set tapheight 1.0
@@ -129,12 +136,16 @@ foreach {name type w l drain gate source bulk} $devices {
 proc block_rows {order} {
     global device
     foreach entry $order {
-        if {[string index $entry 0] ne "-"} {
+        if {$entry ne "|" && [string index $entry 0] ne "-"} {
             dict incr count $entry
         }
     }
     set rows {}
     foreach entry $order {
+        if {$entry eq "|"} {
+            lappend rows break
+            continue
+        }
         set name [string trimleft $entry -]
         lassign $device($name) type w l drain gate source bulk
         dict set ::seen $name 1
@@ -171,32 +182,43 @@ proc block_rows {order} {
     return $rows
 }
 
-# rows stacked upwards with a substrate or well tie below and above each one
-proc block_plan {order} {
+# rows stacked upwards with a substrate or well tie below and above each one, or with
+# shared ties only at the ends of each well
+proc block_plan {order shared} {
     set rows [block_rows $order]
     set width 0
     foreach row $rows {
-        set width [expr {max($width, [lindex $row 2] + 1.4)}]
+        if {$row ne "break"} {
+            set width [expr {max($width, [lindex $row 2] + 1.4)}]
+        }
     }
     set y 0
     set items {}
     set groups {}
     set previous ""
+    set split 0
     foreach row $rows {
+        if {$row eq "break"} {
+            set split 1
+            continue
+        }
         lassign $row type w l drain gate source bulk
         set tie [expr {$type eq "pmos" ? "nsc" : "psc"}]
-        if {$previous ne "" && $bulk ne $previous} {
+        if {$previous ne "" && ($bulk ne $previous || $split)} {
             lappend items [list tie $tie $previous $y]
             set y [expr {$y + $::tapheight + 0.5}]
             lappend groups [list $previous $start [expr {$y - 0.5}]]
-            # wells on different nets stay 2 um apart, NW.b1 asks 1.8
+            # neighbouring wells stay 2 um apart, NW.b1 asks 1.8 between nets
             set y [expr {$y + 2.5}]
         }
-        if {$bulk ne $previous} {
-            set start $y
+        if {$bulk ne $previous || $split || !$shared} {
+            if {$bulk ne $previous || $split} {
+                set start $y
+            }
+            lappend items [list tie $tie $bulk $y]
+            set y [expr {$y + $::tapheight + 0.5}]
         }
-        lappend items [list tie $tie $bulk $y]
-        set y [expr {$y + $::tapheight + 0.5}]
+        set split 0
         set half [expr {$w / 2.0 + 0.45}]
         lappend items [list row $row [expr {$l / 2.0 + 0.7}] [expr {$y + $half}]]
         set y [expr {$y + 2 * $half + 0.5}]
@@ -240,7 +262,7 @@ set seen {}
 set blocks {}
 foreach tier $tiers {
     foreach {name order} $tier {
-        set plan [block_plan $order]
+        set plan [block_plan $order [expr {$name in $packed}]]
         set stubs [block_stubs $plan]
         set channel(left) {}
         set channel(right) {}
@@ -255,9 +277,7 @@ foreach tier $tiers {
                 dict lappend users $net "$name $side"
             }
         }
-        set joined [expr {[llength [lsort -unique [lmap group [lindex $plan 3] {lindex $group 0}]]] \
-            < [llength [lindex $plan 3]]}]
-        lappend blocks [list $name [lsearch $tiers $tier] $plan $stubs $channel(left) $channel(right) $joined]
+        lappend blocks [list $name [lsearch $tiers $tier] $plan $stubs $channel(left) $channel(right)]
     }
 }
 foreach name [array names device] {
@@ -283,9 +303,9 @@ set first [lindex $blocks [lsearch -index 1 $blocks 1]]
 set tierx [list [expr {([llength [lindex $first 4]] + 1) * $pitch}] 0]
 set placed {}
 foreach block $blocks {
-    lassign $block name tier plan stubs left right joined
+    lassign $block name tier plan stubs left right
     lassign $plan width height
-    set gapright [expr {$joined ? 5.0 : 2.0}]
+    set gapright 2.0
     set x0 [expr {[lindex $tierx $tier] + 1.0 + 2.0 + ([llength $left] - 1) * $pitch}]
     set y0 [expr {$tier == 0 ? -$height : $bustop + 2.0}]
     set x1 [expr {$x0 + $width}]
@@ -375,26 +395,15 @@ foreach block $placed {
         }
     }
 
-    # n-wells, one for each run of rows on one bulk; runs on one net are joined at the right
-    set counts {}
-    foreach group $groups {
-        dict incr counts [lindex $group 0]
-    }
-    set spans {}
+    # n-wells, one for each run of rows on one bulk, each labelled where its net is a pin
     foreach group $groups {
         lassign $group net bottom top
-        set right [expr {[dict get $counts $net] > 1 ? $x1 + 4.0 : $x1 + 1.0}]
-        rect nwell [expr {$x0 - 1.0}] [expr {$y0 + $bottom - 0.5}] $right [expr {$y0 + $top + 0.5}]
-        dict lappend spans $net [expr {$y0 + $bottom - 0.5}] [expr {$y0 + $top + 0.5}]
-    }
-    dict for {net span} $spans {
+        set bottom [expr {$y0 + $bottom - 0.5}]
+        rect nwell [expr {$x0 - 1.0}] $bottom [expr {$x1 + 1.0}] [expr {$y0 + $top + 0.5}]
         if {[lsearch $ports $net] >= 0} {
-            box values [snap [expr {$x0 - 0.8}]]um [snap [lindex $span 0]]um [snap [expr {$x0 - 0.4}]]um [snap [expr {[lindex $span 0] + 0.4}]]um
+            box values [snap [expr {$x0 - 0.8}]]um [snap $bottom]um [snap [expr {$x0 - 0.4}]]um [snap [expr {$bottom + 0.4}]]um
             label $net c nwell
             port make
-        }
-        if {[dict get $counts $net] > 1} {
-            rect nwell [expr {$x1 + 3.0}] [tcl::mathfunc::min {*}$span] [expr {$x1 + 4.0}] [tcl::mathfunc::max {*}$span]
         }
     }
 

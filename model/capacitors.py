@@ -9,6 +9,12 @@ PERIMETER = 40e-18  # F/um, CJSW of the kit's cmim_core model
 FIRST_ORDER = 3.6e-6  # 1/K, TC1
 SECOND_ORDER = 2e-9  # 1/K^2, TC2
 NOMINAL_TEMPERATURE = 27.0
+NODE_VOLTAGE = 0.5  # V, the common mode that the loops hold every node of the filter at
+# the kit's n-well to substrate diode ddnwpsub with no spacing to a deep well (xd = 0): capacitance at
+# zero bias, built-in voltage and grading of its bottom (per um2), sides (per um) and corners (per rectangle)
+WELL_BOTTOM = (70.13e-18, 0.3357, 0.3874)
+WELL_SIDES = (471.3008e-18, 0.6372219, 0.2842892)
+WELL_CORNERS = (389.8354e-18 * 14.4, 0.51, 0.3029153)
 CORNER_LIBRARY = re.compile(r"^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\w+)", re.IGNORECASE | re.MULTILINE)
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
@@ -126,8 +132,33 @@ def node_capacitance(netlist, cell, code, density, temperature):
     return grounded["p"], floating
 
 
-def wire_capacitance(filter_netlist):
-    """{node: F} of the estimated wire loads in the filter's wires subcircuit."""
+def well_junction(width, length, islands, voltage):
+    """Capacitance in F of the kit's ddnwpsub over islands rectangles of width by length um, reverse biased by voltage.
+
+    The diode's model varies with temperature by about 3% from 0 to 70 C, which is left out here.
+    """
+    if min(width, length, islands) <= 0:
+        raise ModelError(f"a well of {islands} islands of {width} by {length} um has no area")
+    if voltage < 0:
+        raise ModelError(f"the well junction is forward biased by {-voltage:.3g} V")
+    sizes = ((WELL_BOTTOM, width * length), (WELL_SIDES, 2 * (width + length)), (WELL_CORNERS, 1.0))
+    return sum(islands * size * zero / (1 + voltage / potential) ** grading for (zero, potential, grading), size in sizes)
+
+
+def well(words, voltage):
+    """(node, capacitance in F) of a ddnwpsub instance line from a well to vss."""
+    nodes = [word.lower() for word in words[1:] if "=" not in word]
+    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if len(nodes) != 3 or nodes[-1] != "ddnwpsub" or not {"w", "l"} <= set(parameters):
+        raise ModelError(f"'{' '.join(words)}' is not a ddnwpsub with w and l")
+    if nodes[1] != "vss":
+        raise ModelError(f"the well {words[0]} does not go to vss")
+    width, length = number(parameters["w"]) * 1e6, number(parameters["l"]) * 1e6
+    return nodes[0], well_junction(width, length, number(parameters.get("mf", "1")), voltage)
+
+
+def wire_capacitance(filter_netlist, voltage=NODE_VOLTAGE):
+    """{node: F} of the estimated wire loads and the input wells' junctions in the filter's wires subcircuit."""
     ports, body = subcircuit(Path(filter_netlist).read_text(), "wires")
     loads = {}
     for words in body:
@@ -135,5 +166,10 @@ def wire_capacitance(filter_netlist):
             node, ground = words[1].lower(), words[2].lower()
             if ground != "vss":
                 raise ModelError(f"the wire load {words[0]} does not go to vss")
-            loads[node] = loads.get(node, 0.0) + number(words[3])
+            value = number(words[3])
+        elif words[0].lower().startswith("x"):
+            node, value = well(words, voltage)
+        else:
+            raise ModelError(f"'{' '.join(words)}' in the wires is neither a capacitor nor a well")
+        loads[node] = loads.get(node, 0.0) + value
     return loads

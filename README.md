@@ -102,13 +102,17 @@ rule script, which the sign-off command cannot run as a bench and `make rules` r
 Area is reported only. The OTA's width is set by its 400 um rail devices, and its wiring is not packed.
 
 The OTA is drawn by `layout/ota.tcl` from the kit's device generators, one device finger a row. The two
-cross-coupled input pairs share one column, with the small and large devices as equal 2 um fingers, the
-devices on inp in one n-well and those on inn in another, each labelled as its pin, in an order whose
-centroids cancel a linear gradient. The degeneration resistors are interleaved, the nMOS units of the loads,
-copies and common-mode tails and the pMOS mirrors are placed symmetrically about their centres, and the
-common-mode load's fingers are common-centroid. Every array but the input column ends in dummies (a gate
-without diffusion for a MOS, a shorted segment for rhigh), and a substrate or well tie runs along every
-row.
+cross-coupled input pairs share one column of equal 1 um fingers, two for each small device and ten for
+each large one. The n-well of each input is split into two islands of 22.7 by 18.4 um in the order inp,
+inn, inn, inp, and each device has half its fingers in each island of its well, mirrored about the
+column's centre. Both devices of each pair then share one centroid, so a gradient moves neither pair's
+offset. Each island is labelled as its pin and joined to its twin through its ties, and the two wells have
+the same area (835.36 um2) and perimeter (164.4 um). The degeneration resistors are interleaved, the nMOS
+units of the loads, copies and common-mode tails and the pMOS mirrors are placed symmetrically about their
+centres, and the common-mode load's fingers are common-centroid. Every array ends in dummies (a gate
+without diffusion for a MOS, a shorted segment for rhigh), and every island of the input column has one at
+each end. A substrate or well tie runs along every row, except in the input islands, whose fingers are
+packed between ties at the ends of each island.
 
 ![drawn OTA](doc/ota_layout.png)
 
