@@ -28,7 +28,7 @@ def fitted_ota(setup):
 def built_filter(setup, ota, code):
     """The model filter with the capacitance of the trim code, read from the netlist at the run's capacitor corner."""
     density = area_density(setup.header)
-    wires = wire_capacitance(setup.filter)
+    wires = wire_capacitance(setup.filter, setup.vcm)
     load = number(spice.LOAD_CAPACITANCE)
     grounded_x, floating_x = node_capacitance(setup.netlist, "cap_x", code, density, setup.temperature)
     grounded_y, floating_y = node_capacitance(setup.netlist, "cap_y", code, density, setup.temperature)
