@@ -47,6 +47,7 @@ def header(crossing, folder):
     lines = [f".lib {MODELS}/cornerMOSlv.lib mos_{crossing.process}",
              f".lib {MODELS}/cornerRES.lib res_{crossing.resistor}",
              f".lib {MODELS}/cornerCAP.lib cap_{crossing.capacitor}",
+             f".lib {MODELS}/cornerDIO.lib dio_{crossing.process if crossing.process in ('ss', 'ff') else 'tt'}",
              f".temp {crossing.temperature:g}",
              f".param vdd={crossing.supply:g}",
              ".param vcm=0.5"]
@@ -105,7 +106,7 @@ def deck_bench(setup, deck, post):
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise spice.SimulationError(f"{post} failed: {done.stderr.strip() or done.stdout.strip()}")
-    return [float(value) for value in re.findall(r"^pm_deg = (\S+)$", done.stdout, re.MULTILINE)]
+    return [float(value) for value in re.findall(r"^pm_(?:open_)?deg = (\S+)$", done.stdout, re.MULTILINE)]
 
 
 def startup(setup):
