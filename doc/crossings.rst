@@ -18,7 +18,7 @@ Each crossing runs:
   VDS over 4 kT/q of every OTA and bias device meant to be saturated and the largest voltage from a
   bulk-driven source to its well are read (the measurement of the thd bench),
 * the common-mode loop of the filter (cmloop bench) and of one OTA (otaloop bench), at codes 0 and 15 on
-  both nodes,
+  both nodes, and in the filter also node y with the converter's capacitor disconnected,
 * the eight starts of the startup bench.
 
 The last two crossings also hold codes 0 and 15 at 27 C and at 70 C, where a leaking trim switch would
@@ -41,68 +41,68 @@ Results
      - Worst start (ms)
    * - ff, bcs, 0.9 V, 70 C
      - 7
-     - 142.8
+     - 140.3
      - 0.007
      - 1.24
-     - -101.6
-     - 82.2, 75.2
-     - 3.02
+     - -106.2
+     - 76.4, 83.7
+     - 3.03
    * - ss, wcs, 1.1 V, 0 C
      - 6
-     - 149.2
-     - 0.009
-     - 1.20
-     - 90.0
-     - 82.4, 72.9
-     - 6.27
+     - 146.7
+     - 0.008
+     - 1.21
+     - 88.9
+     - 77.1, 84.0
+     - 6.29
    * - ff, bcs, 1.1 V, 0 C
      - 7
-     - 154.2
+     - 151.6
      - 0.012
      - 1.34
-     - -24.0
-     - 81.4, 73.1
-     - 5.57
+     - -28.4
+     - 75.0, 83.3
+     - 5.59
    * - ss, wcs, 0.9 V, 70 C
      - 6
-     - 155.4
+     - 152.8
      - 0.007
      - 1.27
-     - 13.4
-     - 82.9, 74.0
+     - 12.0
+     - 78.1, 84.3
      - 3.18
    * - ss, bcs, 0.9 V, 0 C
      - 12
-     - 148.5
+     - 146.0
      - 0.008
      - 1.20
-     - 89.5
-     - 82.4, 73.4
-     - 3.35
+     - 88.3
+     - 76.6, 83.8
+     - 3.36
    * - ff, wcs, 1.1 V, 70 C
      - 2
-     - 142.7
+     - 140.1
      - 0.009
      - 1.24
-     - -100.7
-     - 82.1, 74.8
-     - 5.66
+     - -105.4
+     - 76.9, 83.8
+     - 5.67
    * - tt, typ, 1.0 V, 70 C
-     - 8
-     - 149.3
+     - 7
+     - 152.5
      - 0.008
      - 1.30
-     - -42.0
-     - 82.2, 73.4
-     - 3.78
+     - -44.7
+     - 76.6, 83.8
+     - 3.79
    * - ff, bcs, 1.1 V, 70 C
      - 7
-     - 143.4
+     - 140.8
      - 0.009
      - 1.24
-     - -101.3
-     - 81.7, 74.5
-     - 4.65
+     - -105.9
+     - 75.5, 83.4
+     - 4.67
 
 Every figure meets the limit of its row (f3db 135 to 165 Hz, abs(2f - 1) at most 0.05, VDS at least
 4 kT/q, source at most 150 mV above its well, phase margin at least 55 degrees, start-up within 10 ms).
@@ -121,28 +121,28 @@ The two fixed codes at 70 C:
      - Gain at 20 Hz, 27 C and 70 C (dB)
    * - tt, typ, 1.0 V
      - 0
-     - 210.2
-     - 212.1
+     - 206.0
+     - 207.9
      - 0.022, -0.016
    * - tt, typ, 1.0 V
      - 15
-     - 116.4
-     - 117.3
-     - 0.050, 0.011
+     - 114.6
+     - 115.6
+     - 0.050, 0.012
    * - ff, bcs, 1.1 V
      - 0
-     - 205.0
-     - 195.8
+     - 200.9
+     - 191.8
      - 0.000, -0.065
    * - ff, bcs, 1.1 V
      - 15
-     - 114.1
-     - 108.8
-     - 0.029, -0.036
+     - 112.2
+     - 107.1
+     - 0.030, -0.035
 
-At ff the cut-off falls by 4.5% at code 0 and 4.6% at code 15 between 27 C and 70 C. Code 0 has every trim
+At ff the cut-off falls by 4.5% at code 0 and at code 15 between 27 C and 70 C. Code 0 has every trim
 unit deselected and code 15 none, so the fall comes from the transconductance and not from leaking
-switches. At tt it moves by less than 0.5%.
+switches. At tt it moves by less than 1%.
 
 No block stopped working or missed a row at a crossing, so no crossing is kept as a row of its own. Not
 run at the crossings: the thd, noise, lowpass, offset and idd benches, and the extracted OTA.
