@@ -285,3 +285,95 @@ def common_mode(time, positive, negative, reference, frequency, start, periods):
     ripple = tone_amplitude(time, common, frequency, start, periods, 2 * frequency)
     window = (time >= start) & (time <= start + periods / frequency)
     return ripple, float(numpy.max(numpy.abs(common[window] - reference)))
+
+
+def values_at(time, signal, instants):
+    """The signal at each instant, on a straight line between the two points around it."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    instants = numpy.asarray(instants, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and signal need the same length, and at least two points")
+    if instants.ndim != 1 or len(instants) == 0:
+        raise MeasurementError("there are no instants to read")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal)) and numpy.all(numpy.isfinite(instants))):
+        raise MeasurementError("the record or its instants hold nan or inf")
+    if not numpy.all(numpy.diff(time) > 0):
+        raise MeasurementError("time does not rise from point to point")
+    if not numpy.all(numpy.diff(instants) > 0):
+        raise MeasurementError("the instants do not rise one after another")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasurementError(f"the record from {time[0]:g} s to {time[-1]:g} s does not hold the instants from "
+                               f"{instants[0]:g} s to {instants[-1]:g} s")
+    return numpy.interp(instants, time, signal)
+
+
+def sampled_bins(count, rate, frequency, harmonics):
+    """{harmonic: bin} of a sequence of count samples at rate that spans whole periods of frequency.
+
+    A harmonic above half the rate is folded to the bin that it aliases to. Every harmonic, the fundamental
+    among them, must land in a bin of its own, away from the mean and from half the rate.
+    """
+    if count < 3:
+        raise MeasurementError(f"a sequence of {count} samples is too short for a spectrum")
+    if not (rate > 0 and frequency > 0 and math.isfinite(rate) and math.isfinite(frequency)):
+        raise MeasurementError(f"the rate {rate} and the frequency {frequency} must be positive")
+    cycles = count * frequency / rate
+    if abs(cycles - round(cycles)) > 1e-9 * max(cycles, 1) or round(cycles) < 1:
+        raise MeasurementError(f"{count} samples at {rate:g} S/s span {cycles:g} periods of {frequency:g} Hz, not a whole number")
+
+    bins = {}
+    for harmonic in [1, *harmonics]:
+        folded = harmonic * round(cycles) % count
+        folded = min(folded, count - folded)
+        if folded == 0 or 2 * folded == count:
+            raise MeasurementError(f"harmonic {harmonic} of {frequency:g} Hz aliases to the mean or to half of "
+                                   f"{rate:g} S/s over {count} samples")
+        if folded in bins.values():
+            other = next(key for key, value in bins.items() if value == folded)
+            raise MeasurementError(f"harmonics {other} and {harmonic} of {frequency:g} Hz share a bin over {count} "
+                                   f"samples at {rate:g} S/s")
+        bins[harmonic] = folded
+    return bins
+
+
+def sampled_harmonics(samples, rate, frequency, harmonics=range(2, 10)):
+    """{harmonic: peak amplitude} of the fundamental (1) and the harmonics of frequency in a sequence sampled at
+    rate over whole periods, each read from the bin that it aliases to."""
+    samples = numpy.asarray(samples, dtype=float)
+    if samples.ndim != 1:
+        raise MeasurementError("the samples are not one sequence")
+    if not numpy.all(numpy.isfinite(samples)):
+        raise MeasurementError("the samples hold nan or inf")
+    bins = sampled_bins(len(samples), rate, frequency, harmonics)
+    transform = numpy.fft.rfft(samples) / len(samples)
+    return {harmonic: float(2 * abs(transform[index])) for harmonic, index in bins.items()}
+
+
+def sampled_thd_db(samples, rate, frequency, harmonics=range(2, 10)):
+    amplitudes = sampled_harmonics(samples, rate, frequency, harmonics)
+    if amplitudes[1] <= 0:
+        raise MeasurementError(f"there is no tone at {frequency:g} Hz among the samples")
+    distortion = math.sqrt(sum(amplitudes[harmonic] ** 2 for harmonic in harmonics))
+    if distortion <= 0:
+        raise MeasurementError("the harmonics are exactly zero, which no simulation gives")
+    return 20 * math.log10(distortion / amplitudes[1])
+
+
+def lowest_common_mode(time, positive, negative, start):
+    """The lowest mean of the two sides from start to the end of the record, and when it falls."""
+    time = numpy.asarray(time, dtype=float)
+    positive = numpy.asarray(positive, dtype=float)
+    negative = numpy.asarray(negative, dtype=float)
+    if positive.shape != time.shape or negative.shape != time.shape or time.ndim != 1:
+        raise MeasurementError("time and the two sides need the same length")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(positive)) and numpy.all(numpy.isfinite(negative))):
+        raise MeasurementError("the record holds nan or inf")
+    if len(time) < 2:
+        raise MeasurementError("a record needs at least two points")
+    window = numpy.nonzero(time >= start)[0]
+    if start < time[0] or len(window) < 2:
+        raise MeasurementError(f"the record from {time[0]:g} s to {time[-1]:g} s does not run on past {start:g} s")
+    common = (positive[window] + negative[window]) / 2
+    lowest = int(numpy.argmin(common))
+    return float(common[lowest]), float(time[window][lowest])

@@ -243,18 +243,23 @@ def nodeset(setup, circuit_text, name, card=".nodeset"):
     return path
 
 
-def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), held=False):
+def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), held=False, loads=True, added=(),
+           step=MAX_STEP):
     """A transient from the operating point at the run's supply and temperature.
 
     Returns time and {node: voltage} for the output and source nodes and the named ones, in lower case.
     Below reltol 4e-6 the operating point fails even from a .nodeset, so held gives every node an .ic of the
     default-tolerance solution instead. ngspice holds the nodes there while it solves the operating point, and
     lets them go at the start of the transient (no uic, which would leave the models' inner nodes at 0 V).
+    loads is that of circuit, added holds lines that join the circuit, such as a converter of the caller's, and
+    step is the largest time step.
     """
-    circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones, input_cm=setup.input_cm)
+    circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones, input_cm=setup.input_cm, loads=loads)
+    if added:
+        circuit_text = "\n".join([circuit_text, "", *added])
     start = nodeset(setup, circuit_text, name, ".ic" if held else ".nodeset")
     wanted = list(dict.fromkeys(["outp", "outn", "sourcep", "sourcen", *(node.lower() for node in nodes)]))
-    control = [f"save {' '.join(wanted)}", f"tran {MAX_STEP} {stop_text(stop)} 0 {MAX_STEP}",
+    control = [f"save {' '.join(wanted)}", f"tran {step} {stop_text(stop)} 0 {step}",
                f"wrdata {name}.txt {' '.join(f'v({node})' for node in wanted)}"]
     text = deck(setup, f"transient of {setup} at code {code}, {setup.supply:g} V, {setup.temperature:g} C",
                 circuit_text, setup.temperature, control, options, [start])

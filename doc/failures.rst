@@ -222,3 +222,39 @@ biquad's Q and its cut-off. Its well and output terminals also add 0.42 and 0.14
 nodes. The model now reads the OTA's admittance from an AC run of the same circuit. The inputs reach the
 fitted currents through a pole and a zero fitted to the transconductance from 1 to 300 Hz, and the terminal
 capacitances join the arrays' on each node. The model's cut-off at code 8 and tt is then 148.4 Hz.
+
+Sampler bench over its CPU budget
+---------------------------------
+
+The first sampler bench ran its nine records at the lowpass bench's tolerances (reltol 1e-5, abstol 1e-14,
+a largest step of 25 us). Each acquisition then took about 220 time points for its edges and the charge
+sharing, so the kind that keeps its charge alone took 83 s at 250 S/s and 122 s at 1000 S/s at tt, and
+the kind that resets to vss took about 360 points an acquisition even at reltol 1e-4. At reltol 1e-4 the whole bench took 12.5 CPU-minutes at tt, against a share of
+about 7 in CI. The events set the count, not the edges: clock edges of 2 us in place of 20 ns, and a
+weaker reset switch, changed it by 5% or less. The records now run at reltol 3e-4 and abstol 1e-13 with a largest step
+of 100 us between acquisitions, and the bench takes 7.1 CPU-minutes at tt and at fast_hot. At tt the
+harmonics of the held sequence of the kind that keeps its charge lie within 1.0 uV of runs at the lowpass
+bench's tolerances at each rate, and its THD within 0.06 dB. At half level the harmonics other than the
+third leave 2.9 to 3.1 uV in all on 50 mV, about 90 dB below the fundamental at full level. The third falls
+by 16 dB rather than 18, which the bulk-driven pairs' partial cancellation accounts for, since it moves by
+less than 0.6 uV against the tighter runs.
+
+Plates of a resetting sampler left floating
+-------------------------------------------
+
+In the first resetting kinds the plates stayed on their target for 20 us after each conversion and then
+floated until the next acquisition. With a reset switch of about 0.1 Mohm a plate reset to vss rose to
+44 mV in the 3.9 ms before the next acquisition at 250 S/s and tt, charged by the leakage of the off
+sampling gates from node y, and the lowest common mode of y moved by 8 mV. The plates now stay on their
+target until 1 us before the next acquisition, as a converter's plates do between conversions.
+
+Time step too small at a reset
+------------------------------
+
+The kind that resets to vss stopped at 1000 S/s and tt with 'timestep too small' at the start of a reset
+100 us after an acquisition (12.22 ms or 16.22 ms), naming a node of the bias bank. It did so at reltol
+1e-3, and at reltol 1e-4 or 3e-4 with abstol 1e-13, while at reltol 1e-4 and abstol 1e-14 it finished. In
+the one failing run that was traced the step before the reset was 14 us, which the reset's breakpoint cut
+to 2 ns. The plates now return 5 us after each acquisition, while the steps are still short, and that
+record finishes at reltol 3e-4 and abstol 1e-13 at the three corners. The cause inside the solver was not
+found, so a record that stops this way fails the bench, as any ngspice error does.
