@@ -12,9 +12,9 @@ all: response
 packages:
 	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q $(PACKAGES)
 
-# response of the filter at typical
+# response of the filter at typical, every row of the trim bench at the nominal point
 response: packages layout
-	signoff sim signoff/durabiquad.toml trim --corner tt --at vdd=1.0 --at temp=27 --out build/response
+	signoff sim signoff/durabiquad.toml trim --corner tt --at vdd=1.0 --at temp=27 --at input_cm=0.5 -j 1 --out build/response
 	@cat build/response/spec/trim/*/command.log
 
 test: packages layout
