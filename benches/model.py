@@ -121,7 +121,8 @@ def main():
     except (spice.SimulationError, measure.MeasurementError, trim.SearchError, thd.FloorError, ModelError) as error:
         sys.exit(f"model bench failed: {error}")
 
-    print(f"* code {code}; OTA fit misses its sweep by at most {1e12 * max(ota.residual[:2]):.3g} pA, "
+    print(f"* code {code}; OTA fitted at degrees {', '.join(map(str, ota.currents.degrees))} misses its sweep by at most "
+          f"{1e12 * max(ota.residual[:2]):.3g} pA, "
           f"{1e12 * max(ota.scatter[:2]):.3g} pA rms; lag {1e6 * ota.dynamics.lag:.1f} us, lead {1e6 * ota.dynamics.lead:.1f} us")
     print(f"gm_ns = {1e9 * ota.transconductance(setup.vcm):.5g}")
     print(f"f3db_hz = {filter.f3db():.5g}")

@@ -24,7 +24,8 @@ def main():
         record = filter.at_level(model.LEVEL, model.FREQUENCY, model.RECORD_PERIODS)
     except (spice.SimulationError, ModelError) as error:
         sys.exit(f"prediction bench failed: {error}")
-    print(f"* model trimmed to code {code} at {setup.supply:g} V and {setup.temperature:g} C, -3 dB at {cutoff:.4g} Hz")
+    print(f"* model trimmed to code {code} at {setup.supply:g} V and {setup.temperature:g} C, -3 dB at {cutoff:.4g} Hz; "
+          f"OTA fitted at degrees {', '.join(map(str, ota.currents.degrees))}")
     print(f"gm_ns = {1e9 * ota.transconductance(setup.vcm):.5g}")
     print(f"thd_db = {record.thd_db():.6g}")
 

@@ -30,7 +30,8 @@ Each OTA has a bulk-driven pMOS input. Two cross-coupled pairs of unequal width 
 inputs, and the third-order terms of the two pairs cancel near 200 mVpp. An rhigh resistor of 1.5 Mohm
 between the split tail sources of each pair adds source degeneration. The gates sit at a fixed low
 voltage and the signal drives the n-wells, so the input common mode is free of threshold voltages. Each
-input has its own n-well, which holds the two devices that it drives. nMOS self-cascode loads copy the two
+input has its own n-well, which holds the two devices that it drives, drawn as two islands. nMOS
+self-cascode loads copy the two
 drain currents to the outputs, directly on one side and through pMOS self-cascode mirrors on the other,
 and the pMOS copies supply 0.6 of the output current. A differential-difference common-mode loop, whose
 tails are copies of the output branch, supplies the other 0.4 and holds each output at vcm. Each OTA makes
@@ -42,7 +43,8 @@ Each integrating node has a fixed grounded MIM capacitor of 0.2 Cnom a side, whi
 always sees, a floating MIM capacitor of two antiparallel halves between the sides, and binary-weighted
 grounded trim units. A selected unit's bottom plate returns to vcm through a transmission gate. A
 deselected unit's plate floats behind switches held 0.4 V beyond both terminals, so no switch touches an
-integrating node. Both nodes take the same code, so C1 = 2 C2 holds at every code. The code is searched
+integrating node. Each trim pin drives one inverter in each array, and each array holds its pins at 0 with
+a keeper when they are left open. Both nodes take the same code, so C1 = 2 C2 holds at every code. The code is searched
 once per process corner at 1.0 V and 27 C and then held over supply and temperature.
 
 Pins
@@ -59,19 +61,21 @@ Pins
      - 0.9 to 1.1 V, ground
    * - inp, inn
      - input
-     - differential input at 0.5 V common mode, driven through 10 kohm each
+     - differential input at a common mode of 0.45 to 0.55 V, driven through 10 kohm each
    * - outp, outn
      - output
-     - differential output at 0.5 V common mode, 2 pF to vss on each side
+     - differential output at 0.5 V common mode, 2 pF to vss on each side, or a sampler that keeps its
+       charge
    * - vcm
      - input
-     - 0.5 V common-mode reference, high impedance
+     - 0.5 V common-mode reference, from a source of at most 1 Mohm. The return of the selected trim
+       units, so it carries up to 0.5 nA
    * - ibias
      - input
      - PTAT bias current, 10 nA at 27 C, sourced into the pin
    * - trim3 to trim0
      - input
-     - cut-off trim code, static CMOS levels, trim3 most significant
+     - cut-off trim code, static CMOS levels, trim3 most significant, read as 0 when open
 
 Operating conditions
 --------------------
@@ -90,9 +94,11 @@ Operating conditions
    * - Bias current
      - 10 nA at 27 C, proportional to absolute temperature
    * - Input
-     - 0.5 V common mode through 10 kohm per side
+     - 0.45 to 0.55 V common mode through 10 kohm per side
+   * - Reference vcm
+     - 0.5 V through at most 1 Mohm
    * - Load
-     - 2 pF to vss per output
+     - 2 pF to vss per output, or a sampler that keeps its charge between acquisitions
    * - Trim code
      - static, chosen once per process at 1.0 V and 27 C
 
@@ -247,8 +253,20 @@ The OTA alone, loaded as on node x and on node y, has a common-mode phase margin
 70.2 degrees at tt, slow_cold and fast_hot (``signoff run signoff/ota.toml`` in the same CI run). Its
 layout is clean in the kit's DRC and matches cells/ota.spice in LVS.
 
-Area
-----
+Layout and area
+---------------
+
+The OTA is drawn by ``layout/ota.tcl`` from the kit's device generators, one finger a row. The two
+cross-coupled input pairs share one column of equal 1 um fingers, two for each small device and ten for
+each large one. The n-well of each input is split into two islands in the order inp, inn, inn, inp, and
+each device has half its fingers in each island of its well, mirrored about the column's centre. Both
+devices of each pair then share one centroid, so a linear gradient moves neither pair's offset and the
+level at which their third-order terms cancel stays put. The two wells have the same area (835.36 um2) and
+perimeter (164.4 um), and every island ends in dummies. Capacitance-only extraction leaves out the
+junction between each input well and the substrate, so the filter's netlist carries it as the kit's
+n-well diode with the drawn area and perimeter on each node that an input well sits on. A well has about
+116 fF at 0.5 V and 27 C (an AC run of the diode alone, whose figures the model's test of its well
+capacitance holds) and leaks about 3 pA at ff and 70 C (a dc run of the diode alone, outside CI).
 
 .. list-table::
    :header-rows: 1
@@ -470,9 +488,11 @@ of unequal width, the source degeneration and the self-cascode mirror loads. Fou
        rows hold.
    * - Input wells
      - the bulk-driven pMOS pairs, whose wells take the signal
-     - one n-well for each input, holding the two devices that input drives, drawn apart and labelled
+     - one n-well for each input, holding the two devices that input drives, each well drawn as two equal
+       islands and labelled
      - A shared well would join the two inputs. Each well sits on an integrating node of the filter, so
-       its junction current is a nonlinear load there, and the model fits it.
+       its junction current is a nonlinear load there, and the model fits it. The islands let each pair
+       be common-centroid on its own (Layout and area).
    * - Degeneration element
      - a source-degeneration MOS in triode (Section 2)
      - an rhigh resistor of 1.5 Mohm between split tail sources

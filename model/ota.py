@@ -9,6 +9,7 @@ VOLTAGES = ("inp", "inn", "outp", "outn")
 CURRENTS = ("outp_current", "outn_current", "inp_current", "inn_current")
 VARIABLES = ("inp - inn", "(inp + inn) / 2", "outp - outn", "(outp + outn) / 2")
 DEGREES = (13, 2, 24, 4)
+HIGHER_OUTPUT_DEGREE = 30
 LARGEST_RESIDUAL = 1e-12
 LARGEST_SCATTER = 0.1e-12
 
@@ -46,6 +47,30 @@ def coordinates(inp, inn, outp, outn):
     return numpy.stack([inp - inn, (inp + inn) / 2, outp - outn, (outp + outn) / 2], axis=-1)
 
 
+def _judged_fit(points, values, degrees, largest_residual, largest_scatter, path):
+    """The fit of the four currents with its largest and rms misfit, or ModelError where either passes its bound."""
+    try:
+        fit = Polynomial.fit(points, values, degrees)
+    except FitError as error:
+        raise ModelError(f"the sweep {path} can't be fitted: {error}") from None
+
+    # The common-mode ranges reach past where the filter runs, to keep a full-swing search inside the sweep. The
+    # loop saturates at their ends in shapes that no polynomial of modest degree follows, so the fit is judged
+    # on the inner half of each.
+    misfit = numpy.abs(fit(points) - values)
+    scaled = numpy.abs(fit.scaled(points))
+    inner = (scaled[:, 1] <= 0.5 + 1e-9) & (scaled[:, 3] <= 0.5 + 1e-9)
+    residual = numpy.max(misfit[inner], axis=0)
+    scatter = numpy.sqrt(numpy.mean(misfit[inner] ** 2, axis=0))
+    for worst, limit, kind in ((residual, largest_residual, "at most"), (scatter, largest_scatter, "in rms")):
+        if numpy.any(worst > limit):
+            current = CURRENTS[int(numpy.argmax(worst / limit))]
+            raise ModelError(f"the fit of {current} misses the sweep {path} by {numpy.max(worst):.3g} A {kind}, more than "
+                             f"{limit:.3g} A at degrees {', '.join(map(str, degrees))}, so the sweep stepped or the degrees "
+                             "are too low")
+    return fit, residual, scatter
+
+
 @dataclasses.dataclass
 class Ota:
     """One OTA with its common-mode loop closed on its own outputs, as four currents of its four terminal voltages.
@@ -60,27 +85,24 @@ class Ota:
     dynamics: "Dynamics | None" = None
 
     @classmethod
-    def from_table(cls, path, degrees=DEGREES, largest_residual=LARGEST_RESIDUAL, largest_scatter=LARGEST_SCATTER, admittance=None):
+    def from_table(cls, path, degrees=DEGREES, largest_residual=LARGEST_RESIDUAL, largest_scatter=LARGEST_SCATTER, admittance=None,
+                   higher_output_degree=HIGHER_OUTPUT_DEGREE):
+        """The OTA fitted to a sweep table.
+
+        An OTA far off balance bends more along its output difference than a balanced one. Where the fit misses
+        its bounds, it is tried once more with higher_output_degree in that variable, and the sweep is refused
+        only when that fit misses as well or the grid has too few output levels for it.
+        """
         columns = read_table(path)
         points = coordinates(*(columns[name] for name in VOLTAGES))
         values = numpy.stack([columns[name] for name in CURRENTS], axis=1)
         try:
-            fit = Polynomial.fit(points, values, degrees)
-        except FitError as error:
-            raise ModelError(f"the sweep {path} can't be fitted: {error}") from None
-        # The common-mode ranges reach past where the filter runs, to keep a full-swing search inside the sweep. The
-        # loop saturates at their ends in shapes that no polynomial of modest degree follows, so the fit is judged
-        # on the inner half of each.
-        misfit = numpy.abs(fit(points) - values)
-        scaled = numpy.abs(fit.scaled(points))
-        inner = (scaled[:, 1] <= 0.5 + 1e-9) & (scaled[:, 3] <= 0.5 + 1e-9)
-        residual = numpy.max(misfit[inner], axis=0)
-        scatter = numpy.sqrt(numpy.mean(misfit[inner] ** 2, axis=0))
-        for worst, limit, kind in ((residual, largest_residual, "at most"), (scatter, largest_scatter, "in rms")):
-            if numpy.any(worst > limit):
-                current = CURRENTS[int(numpy.argmax(worst / limit))]
-                raise ModelError(f"the fit of {current} misses the sweep {path} by {numpy.max(worst):.3g} A {kind}, more than "
-                                 f"{limit:.3g} A, so the sweep stepped or the degrees are too low")
+            fit, residual, scatter = _judged_fit(points, values, degrees, largest_residual, largest_scatter, path)
+        except ModelError:
+            higher = (*degrees[:2], higher_output_degree, *degrees[3:])
+            if higher_output_degree <= degrees[2] or len(numpy.unique(numpy.round(points[:, 2], 9))) <= higher_output_degree:
+                raise
+            fit, residual, scatter = _judged_fit(points, values, higher, largest_residual, largest_scatter, path)
         return cls(fit, residual, scatter, Dynamics.from_table(admittance) if admittance else None)
 
     def __call__(self, inp, inn, outp, outn):

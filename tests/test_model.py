@@ -81,6 +81,42 @@ def test_stepped_sweep_fails(tmp_path):
         Ota.from_table(path, DEGREES)
 
 
+def bent_table(path, bend):
+    """A linear OTA on a grid of nine output differences whose outp current holds bend T6(u) of the scaled output
+    difference u, which a fit of degree 4 there misses and one of degree 6 follows exactly."""
+    rows = []
+    for difference in numpy.linspace(-0.3, 0.3, 7):
+        for input_common in (-0.02, 0.0, 0.02):
+            for output_difference in numpy.linspace(-0.2, 0.2, 9):
+                for output_common in (-0.02, 0.0, 0.02):
+                    u = output_difference / 0.2
+                    shape = bend * numpy.cos(6 * numpy.arccos(u))
+                    differential = TRANSCONDUCTANCE * difference
+                    rows.append([0.5 + input_common + difference / 2, 0.5 + input_common - difference / 2,
+                                 0.5 + output_common + output_difference / 2, 0.5 + output_common - output_difference / 2,
+                                 differential / 2 + shape, -differential / 2, 0.0, 0.0])
+    numpy.savetxt(path, numpy.array(rows), header="inp inn outp outn outp_current outn_current inp_current inn_current",
+                  comments="")
+    return path
+
+
+def test_fit_takes_the_higher_output_degree_only_where_it_needs_it(tmp_path):
+    bent = bent_table(tmp_path / "bent.txt", 2e-12)
+    ota = Ota.from_table(bent, (3, 2, 4, 2), higher_output_degree=6)
+    assert ota.currents.degrees == (3, 2, 6, 2)
+    assert max(ota.scatter) < 1e-15
+    straight = bent_table(tmp_path / "straight.txt", 0.0)
+    assert Ota.from_table(straight, (3, 2, 4, 2), higher_output_degree=6).currents.degrees == (3, 2, 4, 2)
+
+
+def test_fit_still_refuses_a_bend_beyond_the_higher_degree(tmp_path):
+    bent = bent_table(tmp_path / "bent.txt", 2e-12)
+    with pytest.raises(ModelError, match="at degrees 3, 2, 5, 2"):
+        Ota.from_table(bent, (3, 2, 4, 2), higher_output_degree=5)
+    with pytest.raises(ModelError, match="at degrees 3, 2, 4, 2"):
+        Ota.from_table(bent, (3, 2, 4, 2), higher_output_degree=9)
+
+
 def test_linear_biquad_is_butterworth():
     ota = Ota.from_table(CASES / "linear_ota.txt", DEGREES)
     second = 16e-12
