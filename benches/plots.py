@@ -32,8 +32,10 @@ def simulate(bench, corner, out, reuse=False):
     """
     supply, temperature = CORNERS[corner]
     command = ["signoff", "sim", CONFIGURATION, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    # The trim bench's rows also run at the ends of the input common-mode range, so the nominal input is named to
+    # leave one run.
     if bench == "trim":
-        command += ["--at", f"vdd={supply:g}", "--at", f"temp={temperature:g}"]
+        command += ["--at", f"vdd={supply:g}", "--at", f"temp={temperature:g}", "--at", "input_cm=0.5"]
     folders = sorted(Path(out, "spec", bench).glob(f"{corner}*"))
     if not (reuse and len(folders) == 1 and (folders[0] / "command.log").is_file()):
         done = subprocess.run(command, capture_output=True, text=True)

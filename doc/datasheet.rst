@@ -5,6 +5,8 @@ durabiquad is a fully differential second-order Butterworth gm-C low-pass filter
 150 Hz, for the anti-alias stage of a wearable ECG chip in IHP SG13G2. It draws about 0.22 uA from a
 supply of 0.9 to 1.1 V, takes a 10 nA PTAT bias current and a 0.5 V common-mode reference from the
 chip, and drives the 2 pF sampling capacitor of an ADC. A 4-bit code on static pins trims the cut-off.
+The pins' conditions (the converter's sampler, the reference's source resistance, open trim pins at
+power-up, the input common mode) are given under Interfaces.
 The filter has no logic and no clock, so it has no logic bench and no digital flow.
 
 Design
@@ -35,9 +37,9 @@ self-cascode loads copy the two
 drain currents to the outputs, directly on one side and through pMOS self-cascode mirrors on the other,
 and the pMOS copies supply 0.6 of the output current. A differential-difference common-mode loop, whose
 tails are copies of the output branch, supplies the other 0.4 and holds each output at vcm. Each OTA makes
-its own gate voltages from its 10 nA, so the drawn cell stands alone. Gm is 17.4 nS at tt at dc. The
+its own gate voltages from its 10 nA, so the drawn cell stands alone. Gm is 17.2 nS at tt at dc. The
 OTA's inner poles near 650 Hz lag its transconductance by 14 degrees at 150 Hz, which lifts the biquad's
-cut-off to about 148 Hz at the nominal code.
+cut-off to 151 Hz at code 7, where tt trims to, against 123 Hz for an ideal biquad with that Gm.
 
 Each integrating node has a fixed grounded MIM capacitor of 0.2 Cnom a side, which the common-mode loop
 always sees, a floating MIM capacitor of two antiparallel halves between the sides, and binary-weighted
@@ -111,10 +113,11 @@ Results
 
 Every figure names its view. Extracted means the filter with the OTA extracted from its layout (capacitance
 only) as every transconductor, and the bias bank and capacitor arrays as schematics with estimated wire
-loads between the blocks. Model means the Python model of the next section, fitted to the extracted OTA of
-the same corner. Each figure marked CI comes from the whole ``signoff run signoff/durabiquad.toml`` that
-``.ci/run`` made on a fresh clone of commit 457ef44, whose circuits and benches are those described here,
-and the bench after it is the one that printed the figure.
+loads between the blocks and the input wells' junctions. Model means the Python model of the next section,
+fitted to the extracted OTA of the same corner. Each figure marked CI comes from the whole ``signoff run
+signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit ea7de8c, whose circuits and
+benches are those described here, and the bench after it is the one that printed the figure. Every bench
+drives vcm through 1 Mohm.
 
 .. list-table::
    :header-rows: 1
@@ -129,30 +132,30 @@ and the bench after it is the one that printed the figure.
    * - THD, 200 mVpp differential at 20 Hz
      - at most -46 dB, -55 dB at tt as a stretch goal
      - extracted
-     - -63.7 dB
-     - -66.1 dB
+     - -63.8 dB
+     - -65.9 dB
      - -62.5 dB
      - CI, thd
    * - THD as above, 10 mismatch samples at tt
      - at most -46 dB
      - extracted
-     - -64.6 to -59.8 dB
+     - -64.5 to -59.0 dB
      -
      -
      - CI, thd
    * - THD as above
      - printed
      - model
-     - -63.80 dB
-     - -66.34 dB
-     - -62.59 dB
+     - -63.99 dB
+     - -66.11 dB
+     - -62.46 dB
      - CI, model
    * - Model THD minus transistor THD
      - within 3 dB
      - model, extracted
-     - -0.12 dB
-     - -0.23 dB
-     - -0.14 dB
+     - -0.21 dB
+     - -0.18 dB
+     - 0.00 dB
      - CI, model
    * - Dynamic range, full-swing rms over 1 to 150 Hz noise
      - at least 56 dB, a stretch goal
@@ -164,94 +167,300 @@ and the bench after it is the one that printed the figure.
    * - Full swing, largest 20 Hz output with THD of -46 dB
      - printed
      - model
-     - 607 mVpp
-     - 543 mVpp
-     - 693 mVpp
+     - 611 mVpp
+     - 545 mVpp
+     - 697 mVpp
      - CI, model
    * - Output noise, 1 to 150 Hz
      - at most 300 uVrms
      - extracted, .noise
-     - 217 uVrms
-     - 204 uVrms
-     - 238 uVrms
+     - 220 uVrms
+     - 206 uVrms
+     - 240 uVrms
      - CI, noise
    * - Output noise as above
      - printed
      - model
-     - 218 uVrms
-     - 205 uVrms
-     - 239 uVrms
+     - 221 uVrms
+     - 207 uVrms
+     - 241 uVrms
      - CI, model
    * - -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C
      - 135 to 165 Hz
      - extracted
-     - 146.9 to 149.7 Hz (code 8)
-     - 149.1 to 156.2 Hz (code 6)
-     - 143.1 to 154.4 Hz (code 7)
+     - 150.0 to 152.8 Hz (code 7)
+     - 146.5 to 153.4 Hz (code 6)
+     - 140.4 to 151.6 Hz (code 7)
      - CI, trim
    * - -3 dB frequency at the corner, held code
      - printed
      - model
-     - 148.4 Hz
-     - 149.2 Hz
-     - 145.1 Hz
+     - 151.5 Hz
+     - 146.6 Hz
+     - 142.4 Hz
      - CI, model
    * - 40 Hz common-mode ripple of node x at 200 mVpp
      - printed
      - model, extracted
-     - 0.208, 0.191 mV
-     - 0.206, 0.189 mV
-     - 0.167, 0.157 mV
+     - 0.208, 0.187 mV
+     - 0.206, 0.185 mV
+     - 0.167, 0.149 mV
+     - CI, model
+   * - Model over transistor 40 Hz ripple, nodes x and y
+     - within 3 dB (project row)
+     - model, extracted
+     - 0.92, 1.14 dB
+     - 0.95, 1.22 dB
+     - 0.98, 1.68 dB
      - CI, model
    * - Supply current with the bias branch
      - at most 1.5 uA at tt
      - extracted
-     - 0.218 uA
+     - 0.219 uA
      -
      -
      - CI, idd
    * - Output offset, mean and 3 sigma over 30 seeds
      - within 30 mV
      - schematic of the bias and arrays, extracted OTA
-     - -13.8 to 15.3 mV
+     - -19.6 to 17.6 mV
      -
      -
      - CI, offset
    * - Common-mode loop phase margin, both nodes, codes 0 and 15
      - at least 55 deg
      - extracted
-     - 77.8 deg
-     - 78.7 deg
-     - 77.3 deg
+     - 78.4 deg
+     - 79.2 deg
+     - 77.9 deg
      - CI, cmloop
    * - 1.5 kHz attenuation against 20 Hz
      - at least 34 dB
      - extracted
+     - 59.5 dB
      - 59.7 dB
-     - 59.4 dB
-     - 60.0 dB
+     - 60.3 dB
      - CI, lowpass
    * - Passband gain at 20 Hz
      - within 0.5 dB
      - extracted
-     - 0.058 dB
-     - 0.039 dB
-     - -0.010 dB
+     - 0.057 dB
+     - 0.040 dB
+     - -0.009 dB
      - CI, lowpass
    * - Start-up, worst of six starts from a supply ramp or a rail
      - at most 10 ms
      - extracted
-     - 4.39 ms
-     - 4.10 ms
-     - 4.71 ms
+     - 4.41 ms
+     - 4.12 ms
+     - 4.72 ms
      - CI, startup
 
 The offset row is the one the specification states on the schematic. Its 30 seeds run on the same netlist
 as every other bench, in which the OTA is extracted.
 
-The OTA alone, loaded as on node x and on node y, has a common-mode phase margin of 68.9, 69.7 and
-70.2 degrees at tt, slow_cold and fast_hot (``signoff run signoff/ota.toml`` in the same CI run). Its
-layout is clean in the kit's DRC and matches cells/ota.spice in LVS.
+The OTA alone, loaded as on node x and on node y, has a common-mode phase margin of 80.6, 81.3 and
+80.1 degrees at tt, slow_cold and fast_hot (``signoff run signoff/ota.toml`` in the same CI run). Its
+layout is clean in the kit's DRC and matches cells/ota.spice in LVS, and the rules bench of the same run
+finds N+ at most 10.95 um from a substrate tie (LU.b, at most 20 um) and at least 0.625 um beside a wide
+Metal1 line and 0.4 um beside a wide Metal5 line, with nothing within 2.4 um of a wide line on Metal2 to
+Metal4.
+
+Interfaces
+----------
+
+Each figure below comes from the same CI run as the results above, from the bench named, with the OTA
+extracted and the bias bank and arrays as schematics. Every bench drives vcm through 1 Mohm and the trim
+pins through 10 kohm.
+
+Converter
+~~~~~~~~~
+
+The outputs are the filter's integrating node y, and the converter's 2 pF per side is counted in its
+capacitance. The outputs may drive only a sampler that keeps its charge between acquisitions, or a buffer.
+A sampler that returns its plates to a reference after each conversion pulls node y by about 12% at every
+acquisition, and the OTAs restore only part of that within the acquisition, so its held output is low at
+every rate, and lower the slower it samples. One that returns its plates to vss also pulls the common mode
+of y down to between 0.26 and 0.30 V at every sample, and at fast_hot its held output loses 1.2 to 1.5 dB
+with THD near -53 dB.
+
+The sampler bench loads each output with 2 pF through a transmission gate of the kit's devices, with 20 us
+acquisitions at 250, 500 and 1000 samples per second, and judges the differential voltage on the capacitors
+at the end of each acquisition against the source. The figures are gain at 20 Hz and THD at 200 mVpp of
+that held sequence, with the lowest common mode of node y in the reset kinds. Only the kind that keeps its
+charge is held to rows (sampler_gain within 0.5 dB, sampler_thd at most -46 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sampler, rate
+     - tt (code 7)
+     - slow_cold (code 6)
+     - fast_hot (code 7)
+   * - keeps its charge, 250 S/s
+     - -0.061 dB, -65.6 dB
+     - -0.073 dB, -67.2 dB
+     - -0.149 dB, -64.1 dB
+   * - keeps its charge, 500 S/s
+     - 0.044 dB, -64.3 dB
+     - 0.024 dB, -66.2 dB
+     - -0.030 dB, -62.6 dB
+   * - keeps its charge, 1000 S/s
+     - 0.059 dB, -64.1 dB
+     - 0.037 dB, -65.9 dB
+     - -0.012 dB, -62.5 dB
+   * - resets to vcm, 250 S/s
+     - -0.893 dB, -63.5 dB
+     - -0.864 dB, -65.7 dB
+     - -1.036 dB, -62.1 dB
+   * - resets to vcm, 500 S/s
+     - -0.650 dB, -63.1 dB
+     - -0.640 dB, -65.2 dB
+     - -0.792 dB, -61.6 dB
+   * - resets to vcm, 1000 S/s
+     - -0.571 dB, -62.0 dB
+     - -0.569 dB, -64.4 dB
+     - -0.720 dB, -60.3 dB
+   * - resets to vss, 250 S/s
+     - -0.923 dB, -63.4 dB, 301 mV
+     - -0.882 dB, -66.0 dB, 293 mV
+     - -1.504 dB, -53.2 dB, 259 mV
+   * - resets to vss, 500 S/s
+     - -0.690 dB, -63.2 dB, 301 mV
+     - -0.668 dB, -65.4 dB, 293 mV
+     - -1.298 dB, -53.8 dB, 259 mV
+   * - resets to vss, 1000 S/s
+     - -0.635 dB, -61.9 dB, 301 mV
+     - -0.623 dB, -64.6 dB, 293 mV
+     - -1.249 dB, -54.4 dB, 259 mV
+
+Between acquisitions the converter's capacitor is disconnected, so node y's common-mode loop is also
+measured without it (cmloop bench, row cm_pm_open). Its least phase margin at codes 0 and 15 is 70.6,
+72.1 and 69.6 degrees at tt, slow_cold and fast_hot, so cap_y needs no grounded capacitance beyond its
+own 1.2 pF a side. With the capacitor disconnected node y carries 2 pF a side less, which the trim code,
+chosen with the 2 pF attached, does not see.
+
+Reference pin vcm
+~~~~~~~~~~~~~~~~~
+
+vcm sets the common mode that the four OTAs' loops hold, and the selected trim units return their plates
+through it. The pin therefore carries the gate leakage of the selected switches, and the common-mode
+current of up to 48 pF of units whenever the common mode of x or y moves. The reference bench gives the
+pin's dc current at codes 0 and 15 (row vcm_current, within 1 nA), positive out of the pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0
+     - -0.0002 nA
+     - -0.0001 nA
+     - 0.004 nA
+   * - 15
+     - 0.038 nA
+     - 0.001 nA
+     - 0.482 nA
+
+The reference must have a source resistance of at most 1 Mohm. The pin current then moves vcm by less
+than 0.5 mV. The limit is set by the loops, not by that drop. Through the selected plates and the reference's
+resistance, the common mode of x and y moves the loops' own reference, which closes a second loop around
+each node's loop. With the two loops of one node broken at their sense inputs, node y at code 15 and
+fast_hot kept 85.0 degrees behind 1 kohm and 87.0 behind 1 Mohm, but 76.0 behind 2 Mohm and 66.0 behind
+3 Mohm, and behind 5 Mohm and more no margin could be read (doc/failures.rst, "Reference resistance and the
+selected plates").
+
+Trim pins at power-up
+~~~~~~~~~~~~~~~~~~~~~
+
+Each trim pin drives one inverter in each array. An open pin near mid-rail would put both into conduction,
+about 0.19 uA each at tt and 1.4 uA at ff and 70 C, and leave the code undefined. Each array therefore
+holds each of its pins with a keeper, an nMOS of 0.15 by 3 um that the pin's own inverted level turns on
+and that returns to a copy of the pin from a second inverter. An open pin comes up at 0 and stays there.
+A pin driven high leaves both ends of its keeper at vdd, so the keeper adds under 1 pA to its current at
+ff and 70 C, and a driver taking a pin from 0 to 1 must overcome at most 6.4 uA per array until the pin's
+inverters switch (operating points of one array at ff, 1.1 V and 70 C, outside CI).
+
+The powerup bench starts the filter from a 100 us supply ramp with all four trim pins open, each loaded by
+40 fF of wire, and reads the settled supply current, bias branch included, and the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Supply current with open trim pins (row powerup_idd)
+     - at most 1.5 uA
+     - 0.219 uA
+     - 0.200 uA
+     - 0.248 uA
+   * - Highest settled open pin (row powerup_code)
+     - at most 100 mV
+     - 0.007 mV
+     - 0.001 mV
+     - 0.053 mV
+   * - Code read from the open pins
+     - 0
+     - 0
+     - 0
+     - 0
+
+Input common mode
+~~~~~~~~~~~~~~~~~
+
+The filter holds every row with its input common mode anywhere from 0.45 to 0.55 V, 50 mV either side of
+vcm. A low input common mode lowers the wells of ota_in below its sources, and the bound on that is 150 mV.
+The rows input_cm_thd, input_cm_forward and input_cm_f3db run the thd and trim benches at both ends of the
+range at every corner, with the code held from the search at the nominal input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Input common mode
+     - tt
+     - slow_cold
+     - fast_hot
+   * - THD, 200 mVpp at 20 Hz
+     - at most -46 dB
+     - 0.45 V
+     - -63.7 dB
+     - -65.9 dB
+     - -62.4 dB
+   * - THD, 200 mVpp at 20 Hz
+     - at most -46 dB
+     - 0.55 V
+     - -63.8 dB
+     - -66.0 dB
+     - -62.5 dB
+   * - Largest source over its well
+     - at most 150 mV
+     - 0.45 V
+     - 44.4 mV
+     - 129.6 mV
+     - -65.1 mV
+   * - Largest source over its well
+     - at most 150 mV
+     - 0.55 V
+     - 3.2 mV
+     - 88.7 mV
+     - -106.3 mV
+   * - -3 dB frequency, held code
+     - 135 to 165 Hz
+     - 0.45 and 0.55 V
+     - 151.3 Hz
+     - 146.5 Hz
+     - 141.0 Hz
+
+The cut-off does not move with the input common mode, since only ota_in sees it and its transconductance
+sets the passband gain, not the poles. The low end is the tighter one: at slow_cold a source of ota_in sits
+129.6 mV above its well there.
 
 Layout and area
 ---------------
@@ -334,23 +543,23 @@ THD of the model at 200 mVpp against frequency, with each corner's held code (dB
      - 40 Hz
      - 60 Hz
    * - tt
-     - -76.54
-     - -70.66
-     - -63.80
-     - -57.18
-     - -56.94
+     - -76.79
+     - -70.88
+     - -63.99
+     - -57.20
+     - -56.88
    * - slow_cold
-     - -78.71
-     - -73.08
-     - -66.34
-     - -59.78
-     - -59.45
+     - -78.62
+     - -72.91
+     - -66.11
+     - -59.61
+     - -59.43
    * - fast_hot
-     - -75.36
-     - -69.45
-     - -62.59
-     - -56.15
-     - -56.06
+     - -75.13
+     - -69.31
+     - -62.46
+     - -56.16
+     - -56.24
 
 THD rises with frequency because the capacitor current takes a growing share of each OTA's signal current,
 so the biquad's loop cancels less of the OTAs' own third harmonic.
@@ -367,11 +576,11 @@ THD against level at 20 Hz (dB), the model at each corner and transient runs of 
      - 400
      - 500
    * - transistors, tt
-     - -74.19
-     - -63.68
-     - -59.07
-     - -57.42
-     - -53.43
+     - -74.56
+     - -63.78
+     - -59.13
+     - -57.41
+     - -53.73
 
 .. list-table::
    :header-rows: 1
@@ -385,35 +594,35 @@ THD against level at 20 Hz (dB), the model at each corner and transient runs of 
      - 550
      - 650
    * - model, tt
-     - -85.77
-     - -68.02
-     - -60.99
-     - -58.36
+     - -86.43
+     - -68.27
+     - -61.14
+     - -58.39
      - -57.38
-     - -50.45
+     - -50.74
      - beyond the sweep
    * - model, slow_cold
-     - -87.72
-     - -70.01
-     - -64.30
-     - -63.00
-     - -54.71
-     - -45.28
+     - -87.62
+     - -69.86
+     - -64.00
+     - -62.76
+     - -54.96
+     - -45.46
      - beyond the sweep
    * - model, fast_hot
-     - -85.74
-     - -67.08
-     - -59.46
-     - -55.68
-     - -54.34
-     - -53.90
-     - -49.11
+     - -84.93
+     - -66.80
+     - -59.31
+     - -55.47
+     - -54.11
+     - -53.75
+     - -49.33
 
 The model at slow_cold passes -46 dB just below 550 mVpp, as the model bench's full-swing search finds
-(543 mVpp). Beyond about 630 mVpp at tt and slow_cold the common mode of the nodes leaves the range of the
+(545 mVpp). Beyond about 630 mVpp at tt and slow_cold the common mode of the nodes leaves the range of the
 OTA's sweep, and the model stops there rather than extrapolate.
 
-The spectrum of the model at tt over 200 periods of a 200 mVpp, 20 Hz output has THD of -63.80 dB, the same
+The spectrum of the model at tt over 200 periods of a 200 mVpp, 20 Hz output has THD of -63.99 dB, the same
 as over the model bench's 20 periods. Relative to the fundamental its harmonics are:
 
 .. list-table::
@@ -427,14 +636,14 @@ as over the model bench's 20 periods. Relative to the fundamental its harmonics 
      - H7
      - H8
      - H9
-   * - -109.1 dB
-     - -63.8 dB
-     - -121.2 dB
-     - -85.6 dB
-     - -125.5 dB
-     - -107.3 dB
-     - -120.2 dB
-     - -112.1 dB
+   * - -111.9 dB
+     - -64.0 dB
+     - -110.9 dB
+     - -86.1 dB
+     - -112.9 dB
+     - -110.1 dB
+     - -122.0 dB
+     - -125.2 dB
 
 The even harmonics lie 45 dB or more below the third. A nominal corner has no mismatch, so they come from
 asymmetry in the drawn OTA's parasitics or in the fit, which this run does not tell apart.

@@ -205,3 +205,80 @@ every device kept 0.13 V or more across the excursions of start-up, the worst ph
 (node y, code 0, ff, 1.1 V, 70 C), the low-rail and supply-ramp starts settled in 3.6 ms at most, and the
 cross-coupled load showed no second state or hysteresis with a 10% skew between its devices. The 40 Hz ripple
 was 245 uV at tt, giving third harmonic of -80 dB on node x.
+
+Review of the filter at its pins
+--------------------------------
+
+Once every binding row was met, a reviewer who had no part in the design read the landed netlists,
+benches, layout script, configurations and open list, and ran short decks of its own on the extracted OTA.
+It looked at the filter as a chip team would, at its pins, and found it signed off only inside its own
+benches: a fixed 2 pF load, a 1 Mohm reference, trim pins driven from the first instant, an input common
+mode of exactly vcm, and an input quad matched only as a quad. The last row is the input common-mode range,
+which the same reading raised. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A converter that resets its 2 pF a side to 0.5 V after each conversion and samples for 20 us every
+       1 ms held -0.58 dB at tt and code 8, against +0.05 dB with the benches' fixed 2 pF. Each
+       acquisition pulls node y by Cs/(C2 + Cs), about 12%, and 20 us restores only about 2% of it, so no
+       rate of a resetting sampler is safe, and a reset to vss also pulls the common mode of y far down.
+     - misleads users, misses gain with such a converter
+     - The output may drive only a sampler that keeps its charge, or a buffer, as the datasheet states
+       with the figures of both resetting kinds. Node y's common-mode loop is shown without the
+       converter's capacitor, which needed no capacitance of cap_y's own.
+     - The sampler bench at every corner, three kinds at 250, 500 and 1000 S/s, with the project's rows
+       sampler_gain and sampler_thd on the kind that keeps its charge. Row cm_pm_open.
+   * - 18
+     - The open item that kept the project's rule script out of sign-off said that signoff runs a command
+       bench only when it reads the netlist. That holds only for a bench that lists cells, and the rule
+       script ran as a row (LU.b met at 10.95 um).
+     - the rule script outside sign-off
+     - ``layout/rules.py`` is the rules bench, with no cell and a reason for running at no corner, and
+       the open item is gone.
+     - The project's rows latchup_tie and wide_space_metal1 to wide_space_metal5.
+   * - 19
+     - vcm was called high impedance, but 0.48 nA leaves the pin at code 15 at fast_hot, the gate leakage
+       of the selected switches (4 pA at code 0), which would be 48 mV behind 100 Mohm.
+     - misleads users, risks the common-mode rows behind a weak reference
+     - The datasheet states the pin current and the reference's largest source resistance, 1 Mohm. Above
+       that the selected plates close a second loop through the reference around each node's loop, so
+       the limit is set by the loops rather than by the drop (doc/failures.rst). Every bench drives vcm
+       through 1 Mohm, and the OTA's loop bench gives each copy a reference of its own.
+     - The reference bench and the project's row vcm_current at every corner. Rows cm_pm, cm_pm_open and
+       cm_pm_ota behind 1 Mohm.
+   * - 20
+     - The input quad was common-centroid only as a quad: each pair's small and large device sat about
+       18.7 um apart, the column had no end dummies, the inn well was larger than the inp well (about 780
+       against 580 um2), and the extraction gave the input wells 0.62 and 1.02 fF to substrate with no
+       junction.
+     - fails the specification's common-centroid pairs, a gradient moves the cancellation
+     - Each well split into two islands in the order inp, inn, inn, inp, with 1 um fingers and each
+       device's fingers halved between the islands of its well, dummies at the ends of every island, and
+       wells of 835.36 um2 and 164.4 um each. The kit's n-well diode with the drawn area and perimeter
+       carries each input well's junction in the filter's netlist and in the model.
+     - DRC, LVS and the merged-wells fault of ``signoff/ota.toml``. Rows thd, thd_mismatch and model_thd
+       on the new layout.
+   * - 21
+     - An open trim pin at mid-rail makes each of its two inverters draw 0.19 uA at tt and 1.38 uA at ff,
+       70 C and 1.1 V, and leaves the code undefined while the pins float.
+     - fails idd while the chip powers up
+     - Each array holds each of its pins at 0 with a keeper that returns to a copy of the pin, so a pin
+       driven high leaks under 1 pA more.
+     - The powerup bench and the project's rows powerup_idd and powerup_code at every corner. Row idd
+       with the keepers in place.
+   * - 22
+     - The input common mode comes from the stage before and is not exactly vcm. At slow_cold a source of
+       ota_in already sat 89.9 mV above its well at nominal input, against the plan's 150 mV.
+     - risks thd and well_forward with a real source
+     - None to the circuit. The datasheet states an input common mode of 0.45 to 0.55 V, where a source
+       sits at most 129.6 mV above its well.
+     - The project's rows input_cm_thd, input_cm_forward and input_cm_f3db at both ends of the range at
+       every corner.

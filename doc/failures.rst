@@ -305,3 +305,18 @@ the one failing run that was traced the step before the reset was 14 us, which t
 to 2 ns. The plates now return 5 us after each acquisition, while the steps are still short, and that
 record finishes at reltol 3e-4 and abstol 1e-13 at the three corners. The cause inside the solver was not
 found, so a record that stops this way fails the bench, as any ngspice error does.
+
+Planted pair fault refused by the model's fit
+---------------------------------------------
+
+With the input quad redrawn in 1 um fingers, the planted fault that exchanges the large and small devices
+of one input pair raised the model's THD at 200 mVpp to -25.8 dB at tt and -26.7 dB at fast_hot, but at
+slow_cold the prediction bench stopped: its fit of the OTA's output current missed the sweep by 0.101 pA in
+rms against a bound of 0.1 pA. A bench that stops catches nothing, so the fault was missed. The misfit lay
+at the ends of the differential input, along the output difference. An OTA that far off balance bends
+more along its output difference than degree 24 follows, and degrees of 15 to 23 in the input changed the
+misfit by less than 5%. The fit now tries degree 30 in the output difference where the first fit misses its
+bounds, and refuses the sweep only when that misses as well. The faulted OTA then fits with 0.071 pA rms and
+gives -25.1 dB at slow_cold (``signoff sim signoff/durabiquad.toml prediction --corner slow_cold`` on a copy
+with the fault applied). The OTA as drawn fits at the first degrees at every corner, so none of its figures
+moved.

@@ -3,12 +3,13 @@
 durabiquad is a fully differential second-order Butterworth gm-C low-pass filter with a 150 Hz cut-off, for
 the anti-alias stage of a wearable ECG chip in IHP SG13G2. It runs from 0.9 to 1.1 V over 0 to 70 C on
 well under 1.5 uA, takes a 10 nA PTAT bias current and a 0.5 V common-mode reference, and drives the 2 pF
-sampling capacitor of an ADC. Its cut-off is trimmed by a 4-bit code on static pins. The filter has no
-logic, so it has no logic bench and no digital flow.
+sampling capacitor of an ADC. Its cut-off is trimmed by a 4-bit code on static pins, which read 0 when left
+open. The filter has no logic, so it has no logic bench and no digital flow.
 
 Each of the four transconductors is the same nanowatt OTA. Its input is a pair of cross-coupled,
 bulk-driven pMOS pairs of unequal width whose third-order terms cancel, with rhigh source degeneration and
-self-cascode current-mirror loads. The devices of each input sit in an n-well of their own. A
+self-cascode current-mirror loads. The devices of each input sit in an n-well of their own, drawn as two
+islands so that each pair is common-centroid on its own. A
 differential-difference common-mode loop holds each output at 0.5 V. Its tails are copies of the OTA's own
 output branch, its pMOS load is partially cross-coupled so that its pairs stay at balance whatever share
 of the output current they supply, and it supplies 40% of that current, which also sets its slew at
@@ -26,70 +27,91 @@ start-up.
 
 With equal Gm on both nodes the response is H(s) = Gm^2 / (s^2 C1 C2 + s C1 Gm + Gm^2), and C1 = 2 C2
 makes it Butterworth. C2 is 16 pF per side. The capacitance of both nodes is C(code) = (0.75 + code/30) Cnom,
-so the code moves the cut-off by plus and minus 25%. The OTA's Gm at dc is 17.4 nS at tt (model bench),
+so the code moves the cut-off by plus and minus 25%. The OTA's Gm at dc is 17.2 nS at tt (model bench),
 below the 21 nS of the plan, and its inner poles near 650 Hz lag it by 14 degrees at 150 Hz. The lag raises
-the biquad's Q, so the cut-off at code 8 is 148 Hz rather than the 120 Hz of an ideal biquad with that Gm.
-In the response that the trim bench prints at tt the lag adds about 0.4 dB of peaking between 50 and
-100 Hz and about 20 dB of attenuation at 1.5 kHz beyond the ideal biquad's 40 dB.
+the biquad's Q, so the cut-off at code 7 is 151 Hz rather than the 123 Hz of an ideal biquad with that Gm.
+In the response that `make` prints at tt the lag adds about 0.4 dB of peaking between 50 and 100 Hz and
+about 19 dB of attenuation at 1.5 kHz beyond the ideal biquad's 40 dB.
+
+The filter is specified at its pins as well as in its benches. The output may drive only a sampler that
+keeps its charge between acquisitions, or a buffer, since a sampler that resets its plates after each
+conversion holds an output 0.6 to 1.5 dB low at every rate. The reference at vcm must come from a source
+of at most 1 Mohm, since the selected trim units return their plates through it. The input common mode may
+lie anywhere from 0.45 to 0.55 V. The datasheet's section on the interfaces gives the figures.
 
 ## Results
 
 Every figure below names its view. Extracted means the whole filter with the OTA extracted from its layout
 (capacitance only) as every transconductor, and the bias bank and capacitor arrays as schematics with
-estimated wire loads between the blocks. Model means the Python model in `model/`, fitted at each corner
-to sweeps, AC and .noise runs of one extracted OTA that the model bench makes at that corner. Each figure
-comes from the whole `signoff run signoff/durabiquad.toml` that `.ci/run` made on a fresh clone of commit
-457ef44 (below), printed by the bench in the last column. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
-holds the curves and the model's long records.
+estimated wire loads between the blocks and the input wells' junctions. Model means the Python model in
+`model/`, fitted at each corner to sweeps, AC and .noise runs of one extracted OTA that the model bench makes
+at that corner. Each figure comes from the whole `signoff run signoff/durabiquad.toml` that `.ci/run` made on
+a fresh clone of commit ea7de8c (below), printed by the bench in the last column. Every bench drives vcm
+through 1 Mohm. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the curves, the interfaces and
+the model's long records.
 
 | Figure | Specification | View | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| THD, 200 mVpp differential at 20 Hz | at most -46 dB (-55 dB at tt as a stretch goal) | extracted | -63.7 dB | -66.1 dB | -62.5 dB | thd |
-| THD, 10 mismatch samples at tt | at most -46 dB | extracted | -64.6 to -59.8 dB | | | thd |
-| THD as above | printed | model | -63.80 dB | -66.34 dB | -62.59 dB | model |
-| Model THD minus transistor THD | within 3 dB | model, extracted | -0.12 dB | -0.23 dB | -0.14 dB | model |
+| THD, 200 mVpp differential at 20 Hz | at most -46 dB (-55 dB at tt as a stretch goal) | extracted | -63.8 dB | -65.9 dB | -62.5 dB | thd |
+| THD, 10 mismatch samples at tt | at most -46 dB | extracted | -64.5 to -59.0 dB | | | thd |
+| THD as above | printed | model | -63.99 dB | -66.11 dB | -62.46 dB | model |
+| Model THD minus transistor THD | within 3 dB | model, extracted | -0.21 dB | -0.18 dB | 0.00 dB | model |
 | Dynamic range, full-swing rms over 1 to 150 Hz noise | at least 56 dB (stretch) | model | 59.8 dB | 59.4 dB | 60.2 dB | model |
-| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 607 mVpp | 543 mVpp | 693 mVpp | model |
-| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | extracted | 146.9 to 149.7 Hz (code 8) | 149.1 to 156.2 Hz (code 6) | 143.1 to 154.4 Hz (code 7) | trim |
-| Output noise, 1 to 150 Hz | at most 300 uVrms | extracted, .noise | 217 uVrms | 204 uVrms | 238 uVrms | noise |
-| Supply current with the bias branch | at most 1.5 uA at tt | extracted | 0.218 uA | | | idd |
-| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | schematic arrays, extracted OTA | -13.8 to 15.3 mV | | | offset |
-| Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | extracted | 77.8 deg | 78.7 deg | 77.3 deg | cmloop |
-| 1.5 kHz attenuation against 20 Hz | at least 34 dB | extracted | 59.7 dB | 59.4 dB | 60.0 dB | lowpass |
-| Passband gain at 20 Hz | within 0.5 dB | extracted | 0.058 dB | 0.039 dB | -0.010 dB | lowpass |
-| Start-up, worst of six starts from a supply ramp or a rail | at most 10 ms | extracted | 4.39 ms | 4.10 ms | 4.71 ms | startup |
-| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | extracted | 0.64 mV | 0.50 mV | 1.15 mV | startup |
-| Common mode of x and y under the full signal (project row) | at most 25 mV | extracted | 1.00 mV | 0.88 mV | 1.34 mV | thd |
-| 40 Hz common-mode ripple of node x | printed | extracted | 0.19 mV | 0.19 mV | 0.16 mV | thd |
+| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 611 mVpp | 545 mVpp | 697 mVpp | model |
+| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | extracted | 150.0 to 152.8 Hz (code 7) | 146.5 to 153.4 Hz (code 6) | 140.4 to 151.6 Hz (code 7) | trim |
+| Output noise, 1 to 150 Hz | at most 300 uVrms | extracted, .noise | 220 uVrms | 206 uVrms | 240 uVrms | noise |
+| Supply current with the bias branch | at most 1.5 uA at tt | extracted | 0.219 uA | | | idd |
+| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | schematic arrays, extracted OTA | -19.6 to 17.6 mV | | | offset |
+| Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | extracted | 78.4 deg | 79.2 deg | 77.9 deg | cmloop |
+| 1.5 kHz attenuation against 20 Hz | at least 34 dB | extracted | 59.5 dB | 59.7 dB | 60.3 dB | lowpass |
+| Passband gain at 20 Hz | within 0.5 dB | extracted | 0.057 dB | 0.040 dB | -0.009 dB | lowpass |
+| Start-up, worst of six starts from a supply ramp or a rail | at most 10 ms | extracted | 4.41 ms | 4.12 ms | 4.72 ms | startup |
+| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | extracted | 0.63 mV | 0.49 mV | 1.13 mV | startup |
+| Common mode of x and y under the full signal (project row) | at most 25 mV | extracted | 1.00 mV | 0.86 mV | 1.30 mV | thd |
+| 40 Hz common-mode ripple of node x | printed | extracted | 0.19 mV | 0.18 mV | 0.15 mV | thd |
 | 40 Hz common-mode ripple of node x | printed | model | 0.21 mV | 0.21 mV | 0.17 mV | model |
-| Least VDS over 4 kT/q of the devices meant to be saturated (project row) | at least 1 | extracted | 1.33 | 1.20 | 1.24 | thd |
-| Largest voltage from a bulk-driven source to its well (project row) | at most 150 mV | extracted | 5.9 mV | 89.9 mV | -101.5 mV | thd |
-| Model THD at 200 mVpp with the model's own code (project row) | at most -46 dB | model | -63.80 dB (code 8) | -66.34 dB (code 6) | -62.93 dB (code 6) | prediction |
-| Solver floor under the harmonics | printed | extracted | 5.2 uV | 4.7 uV | 4.7 uV | thd |
+| Model ripple over transistor ripple, 40 Hz, nodes x and y (project row) | within 3 dB | model, extracted | 0.92, 1.14 dB | 0.95, 1.22 dB | 0.98, 1.68 dB | model |
+| Least VDS over 4 kT/q of the devices meant to be saturated (project row) | at least 1 | extracted | 1.33 | 1.21 | 1.24 | thd |
+| Largest voltage from a bulk-driven source to its well (project row) | at most 150 mV | extracted | 3.4 mV | 88.7 mV | -106.1 mV | thd |
+| Model THD at 200 mVpp with the model's own code (project row) | at most -46 dB | model | -63.99 dB (code 7) | -66.46 dB (code 5) | -62.80 dB (code 6) | prediction |
+| Solver floor under the harmonics | printed | extracted | 5.0 uV | 5.8 uV | 6.3 uV | thd |
 
-The OTA on its own, the phase margin from `signoff run signoff/ota.toml` in the same CI run:
+The filter at its pins, project rows of the same run:
+
+| Figure | Limit | View | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| Gain at 20 Hz held by a sampler that keeps its charge, 250, 500 and 1000 S/s | within 0.5 dB | extracted | -0.061 to 0.059 dB | -0.073 to 0.037 dB | -0.149 to -0.012 dB | sampler |
+| THD at 200 mVpp of the held sequence, as above | at most -46 dB | extracted | -65.6 to -64.1 dB | -67.2 to -65.9 dB | -64.1 to -62.5 dB | sampler |
+| Common-mode loop phase margin of node y with the converter disconnected, codes 0 and 15 | at least 55 deg | extracted | 70.6 deg | 72.1 deg | 69.6 deg | cmloop |
+| Current out of the vcm pin, codes 0 and 15 | within 1 nA | extracted | -0.0002 to 0.038 nA | -0.0001 to 0.001 nA | 0.004 to 0.482 nA | reference |
+| Supply current after power-up with the four trim pins open | at most 1.5 uA | extracted | 0.219 uA | 0.200 uA | 0.248 uA | powerup |
+| Highest open trim pin after power-up (the code reads 0) | at most 100 mV | extracted | 0.007 mV | 0.001 mV | 0.053 mV | powerup |
+| THD, input common mode at 0.45 and 0.55 V | at most -46 dB | extracted | -63.7, -63.8 dB | -65.9, -66.0 dB | -62.4, -62.5 dB | thd |
+| Largest source over its well, input common mode at 0.45 and 0.55 V | at most 150 mV | extracted | 44.4, 3.2 mV | 129.6, 88.7 mV | -65.1, -106.3 mV | thd |
+| -3 dB frequency, held code, input common mode at 0.45 and 0.55 V | 135 to 165 Hz | extracted | 151.3 Hz | 146.5 Hz | 141.0 Hz | trim |
+
+The OTA on its own, and its layout, from `signoff run signoff/ota.toml` and the rules bench in the same CI run:
 
 | Figure | Specification | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Common-mode loop phase margin, one OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | extracted | 68.9 deg | 69.7 deg | 70.2 deg |
+| Common-mode loop phase margin, one OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | extracted | 80.6 deg | 81.3 deg | 80.1 deg |
 | DRC of the kit's deck, LVS against cells/ota.spice | zero errors, match | layout | met | | |
-| Farthest N+ from a substrate tie (LU.b, `make rules`) | at most 20 um | layout | 10.95 um | | |
-| Least space beside a wide line (`make rules`) | 0.22 um on Metal1, 0.24 um on Metal2 to Metal5 | layout | 0.625 um on Metal1, 0.4 um on Metal5, none within 2.4 um on Metal2 to Metal4 | | |
+| Farthest N+ from a substrate tie (LU.b, project row) | at most 20 um | layout | 10.95 um | | |
+| Least space beside a wide line (project rows) | 0.22 um on Metal1, 0.24 um on Metal2 to Metal5 | layout | 0.625 um on Metal1, 0.4 um on Metal5, none within 2.4 um on Metal2 to Metal4 | | |
 
 The common-mode loop's pairs sit at balance: the vcm halves carry 0.494 to 0.497 of the tail current at
 every crossing of the specification's ranges, against the 0.475 to 0.525 that the plan allows, and every
 block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
 
-A whole run of `.ci/run` on a fresh clone of commit 457ef44, with an empty HOME, draws the OTA, runs the
-119 unit tests and both sign-off configurations. It took 14.4 minutes on 8 cores and 74.6 CPU-minutes (user
-plus system time) and gave every figure in the tables above. Both configurations ended in SIGNOFF PASS. The
-three planted faults were caught: the large and small devices of one input pair exchanged in schematic and
-layout raise the model's THD at 200 mVpp to -24.9 to -26.8 dB, the common-mode inputs exchanged give
-cm_pm_ota a phase margin near -90 degrees, and the merged input wells fail LVS.
+A whole run of `.ci/run` on a fresh clone of commit ea7de8c, with an empty HOME, draws the OTA, runs `make`
+and then the 157 unit tests and both sign-off configurations. It took 23.5 minutes on 8 cores and
+126.3 CPU-minutes (user plus system time) and gave every figure in the tables above. Both configurations
+ended in SIGNOFF PASS. The three planted faults were caught: the large and small devices of one input pair
+exchanged in schematic and layout raise the model's THD at 200 mVpp to -25.1 to -26.7 dB, the common-mode inputs
+exchanged give cm_pm_ota a phase margin near -90 degrees, and the merged input wells fail LVS.
 
 Every binding row of the specification is met, on the extracted OTA where the specification asks for it,
-and so are both stretch goals. The list of open items is `signoff/pending`. It holds only the project's own
-rule script, which the sign-off command cannot run as a bench and `make rules` runs in CI instead.
+and so are both stretch goals and every project row. `signoff/pending`, the list of open items, is empty.
 
 ## Area
 
@@ -121,11 +143,11 @@ packed between ties at the ends of each island.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 0.9 to 1.1 V, ground |
-| inp, inn | input | differential input at 0.5 V common mode, driven through 10 kohm each |
-| outp, outn | output | differential output at 0.5 V common mode, 2 pF to vss on each side |
-| vcm | input | 0.5 V common-mode reference, high impedance |
+| inp, inn | input | differential input at a common mode of 0.45 to 0.55 V, driven through 10 kohm each |
+| outp, outn | output | differential output at 0.5 V common mode, 2 pF to vss on each side, or a sampler that keeps its charge |
+| vcm | input | 0.5 V common-mode reference from at most 1 Mohm, carrying up to 0.5 nA of the trim switches' gate leakage |
 | ibias | input | PTAT bias current, 10 nA at 27 C, sourced into the pin |
-| trim3 to trim0 | input | cut-off trim code, static CMOS levels, trim3 most significant |
+| trim3 to trim0 | input | cut-off trim code, static CMOS levels, trim3 most significant, held at 0 when open |
 
 ## Files
 
@@ -133,16 +155,16 @@ packed between ties at the ends of each island.
 |---|---|
 | cells/ota.spice | the OTA with its common-mode loop and bias diodes |
 | cells/bias.spice | mirror bank from ibias to the four OTA currents |
-| cells/cap_x.spice, cells/cap_y.spice | integrating capacitors with the trim array |
-| cells/durabiquad.spice | the filter, and its estimated wire loads in a subcircuit of their own |
+| cells/cap_x.spice, cells/cap_y.spice | integrating capacitors with the trim array and the trim pins' keepers |
+| cells/durabiquad.spice | the filter, and its estimated wire loads and input-well junctions in a subcircuit of their own |
 | layout/ota.tcl | the Magic script that draws the OTA from the kit's device generators |
 | layout/rhigh_layers.py, layout/picture.py | the layers that Magic leaves out of rhigh, and the picture of the layout |
-| layout/rules.py | the project's own measure of LU.b and the wide-line spaces |
+| layout/rules.py | the project's own measure of LU.b and the wide-line spaces, run by signoff as the rules bench |
 | model/ | the Python model: the OTA's fitted currents and dynamics, the capacitances read from the netlist, and the filter |
-| benches/ | the benches that print the figures, the measurement code they share, the OTA's sweeps for the model, the crossings and the datasheet's curves |
+| benches/ | the benches that print the figures (among them the converter's sampler, the vcm pin, the power-up with open trim pins), the measurement code they share, the OTA's sweeps for the model, the crossings and the datasheet's curves |
 | signoff/ | the two sign-off configurations, the specification's limits and the list of open items |
 | tests/ | unit tests of the measurement code and the model, their inputs in tests/cases (the OTA tables written by tests/cases/ota_sweeps.py), and the planted faults in tests/faults |
-| doc/datasheet.rst | the datasheet: design, pins, operating conditions, results per corner, curves, long records of the model, and the changes from the published OTA |
+| doc/datasheet.rst | the datasheet: design, pins, operating conditions, results per corner, the interfaces, layout, curves, long records of the model, and the changes from the published OTA |
 | doc/design_review.rst | the reviews of the plan and of the changes to it, and what covers each finding |
 | doc/failures.rst | design failures met so far, with cause and fix |
 | doc/crossings.rst | the blocks' shortest benches at the crossings of the specification's ranges |
@@ -164,10 +186,11 @@ failed is on the list in `signoff/pending`.
 
 ## Use
 
-`make` installs the Python packages where they are missing, runs the filter at typical and prints the
-chosen trim code, the -3 dB frequency and the response. `make layout` draws the OTA into
+`make` installs the Python packages where they are missing, draws the OTA, runs the filter at typical and
+prints the chosen trim code, the -3 dB frequency and the response. `make layout` draws the OTA into
 build/layout/ota.gds, `make rules` measures it, and `make picture` renews doc/ota_layout.png. `make test`
-draws and measures the layout, runs the unit tests with pytest and then `signoff run` on every
-configuration in `signoff/`. `make crossings` runs the blocks' shortest benches at the crossings, and
-`make plots` runs the datasheet's benches and the model's long records and draws doc/response.png,
-doc/thd_level.png, doc/noise.png and doc/startup.png, both outside CI. The continuous integration script `.ci/run` runs `make test` and prints `signoff/pending`.
+draws the layout, runs the unit tests with pytest and then `signoff run` on every configuration in
+`signoff/`, whose rules bench measures the layout. `make crossings` runs the blocks' shortest benches at
+the crossings, and `make plots` runs the datasheet's benches and the model's long records and draws
+doc/response.png, doc/thd_level.png, doc/noise.png and doc/startup.png, both outside CI. The continuous
+integration script `.ci/run` runs `make` and `make test` and prints `signoff/pending`.
