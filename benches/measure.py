@@ -148,6 +148,11 @@ def thd_db(time, signal, frequency, start, periods, harmonics=range(2, 10)):
     amplitudes = spectrum(time, signal, frequency, start, periods)
     if max(harmonics) >= len(amplitudes):
         raise MeasurementError("the highest harmonic lies above the resampled record's band")
+    return distortion_db(amplitudes, frequency, harmonics)
+
+
+def distortion_db(amplitudes, frequency, harmonics):
+    """THD in dB of peak amplitudes indexed by harmonic, the fundamental at 1."""
     if amplitudes[1] <= 0:
         raise MeasurementError(f"there is no tone at {frequency:g} Hz")
     distortion = math.sqrt(sum(amplitudes[harmonic] ** 2 for harmonic in harmonics))
@@ -357,13 +362,7 @@ def sampled_harmonics(samples, rate, frequency, harmonics=range(2, 10)):
 
 
 def sampled_thd_db(samples, rate, frequency, harmonics=range(2, 10)):
-    amplitudes = sampled_harmonics(samples, rate, frequency, harmonics)
-    if amplitudes[1] <= 0:
-        raise MeasurementError(f"there is no tone at {frequency:g} Hz among the samples")
-    distortion = math.sqrt(sum(amplitudes[harmonic] ** 2 for harmonic in harmonics))
-    if distortion <= 0:
-        raise MeasurementError("the harmonics are exactly zero, which no simulation gives")
-    return 20 * math.log10(distortion / amplitudes[1])
+    return distortion_db(sampled_harmonics(samples, rate, frequency, harmonics), frequency, harmonics)
 
 
 def lowest_common_mode(time, positive, negative, start):
