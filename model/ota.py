@@ -3,15 +3,23 @@ from pathlib import Path
 
 import numpy
 
-from .polynomial import FitError, Polynomial
+from .polynomial import FitError, Polynomial, grid, held_out
 
 VOLTAGES = ("inp", "inn", "outp", "outn")
 CURRENTS = ("outp_current", "outn_current", "inp_current", "inn_current")
 VARIABLES = ("inp - inn", "(inp + inn) / 2", "outp - outn", "(outp + outn) / 2")
-DEGREES = (13, 2, 24, 4)
-HIGHER_OUTPUT_DEGREE = 30
+DEGREES = (13, 2, 28, 4)
+HIGHER_OUTPUT_DEGREE = 34
 LARGEST_RESIDUAL = 1e-12
 LARGEST_SCATTER = 0.1e-12
+LARGEST_HELD_OUT = 0.2e-12
+CONCENTRATION = 3.0
+
+# The two differences are held out one level at a time. The common-mode variables are fitted through
+# every level they take (3 and 5 at degrees 2 and 4), so none of their levels can be left out, and a step
+# along them shows in the misfit at the points fitted.
+HELD_OUT = (0, 2)
+OUTPUT_DIFFERENCE = 2
 
 
 class ModelError(Exception):
@@ -47,28 +55,75 @@ def coordinates(inp, inn, outp, outn):
     return numpy.stack([inp - inn, (inp + inn) / 2, outp - outn, (outp + outn) / 2], axis=-1)
 
 
-def _judged_fit(points, values, degrees, largest_residual, largest_scatter, path):
-    """The fit of the four currents with its largest and rms misfit, or ModelError where either passes its bound."""
+def _judged_fit(points, values, levels, table, degrees, largest_residual, largest_scatter, path):
+    """The fit of the four currents with its largest and rms misfit, or ModelError where the fit misses its sweep.
+
+    The fit is a Chebyshev series in each variable. On equally spaced levels a series of a degree close to the
+    number of levels passes near every point fitted, a step at one level included, and oscillates between the
+    levels next to the ends. The sweep's output levels are therefore Chebyshev-Lobatto points, and the fit is
+    judged three ways:
+      at the points fitted, over the inner half of both common-mode ranges: at most largest_residual, and
+      largest_scatter in rms;
+      at each level of the input and of the output difference, left out in turn and predicted by the fit to the
+      other levels, over the same half: at most LARGEST_HELD_OUT in rms;
+      at each level of the output difference, left out in turn, at the centre of both common-mode ranges:
+      its rms misfit over sqrt(1 + g^2), for the gain g from noise on the other levels to its prediction, at
+      most CONCENTRATION times the median level's.
+    The common-mode ranges reach past where the filter runs, to keep a full-swing search inside the sweep. The
+    loop saturates at their ends in shapes that no polynomial of modest degree follows, and away from their
+    centre it carries correction currents of a nanoampere or more, whose misfit would hide a step.
+    """
     try:
-        fit = Polynomial.fit(points, values, degrees)
+        fit = Polynomial.on_grid(levels, table, degrees)
     except FitError as error:
         raise ModelError(f"the sweep {path} can't be fitted: {error}") from None
+    described = f"at degrees {', '.join(map(str, degrees))}"
 
-    # The common-mode ranges reach past where the filter runs, to keep a full-swing search inside the sweep. The
-    # loop saturates at their ends in shapes that no polynomial of modest degree follows, so the fit is judged
-    # on the inner half of each.
-    misfit = numpy.abs(fit(points) - values)
+    # points fitted
     scaled = numpy.abs(fit.scaled(points))
-    inner = (scaled[:, 1] <= 0.5 + 1e-9) & (scaled[:, 3] <= 0.5 + 1e-9)
-    residual = numpy.max(misfit[inner], axis=0)
-    scatter = numpy.sqrt(numpy.mean(misfit[inner] ** 2, axis=0))
+    misfit = numpy.abs(fit(points) - values)[(scaled[:, 1] <= 0.5 + 1e-9) & (scaled[:, 3] <= 0.5 + 1e-9)]
+    residual = numpy.max(misfit, axis=0)
+    scatter = numpy.sqrt(numpy.mean(misfit**2, axis=0))
     for worst, limit, kind in ((residual, largest_residual, "at most"), (scatter, largest_scatter, "in rms")):
         if numpy.any(worst > limit):
             current = CURRENTS[int(numpy.argmax(worst / limit))]
             raise ModelError(f"the fit of {current} misses the sweep {path} by {numpy.max(worst):.3g} A {kind}, more than "
-                             f"{limit:.3g} A at degrees {', '.join(map(str, degrees))}, so the sweep stepped or the degrees "
-                             "are too low")
+                             f"{limit:.3g} A {described}, so the sweep stepped or the degrees are too low")
+
+    # levels left out
+    inner = numpy.ix_(*[numpy.ones(len(found), bool) if axis in HELD_OUT else _inner(found) for axis, found in enumerate(levels)])
+    centre = tuple(len(found) // 2 if axis not in HELD_OUT else slice(None) for axis, found in enumerate(levels))
+    for axis in HELD_OUT:
+        try:
+            predicted, gain = held_out(levels, table, degrees, axis)
+        except FitError as error:
+            raise ModelError(f"the sweep {path} can't be judged {described}: {error}") from None
+        missed = (predicted - table)[inner]
+        spread = numpy.sqrt(numpy.mean(missed.reshape(-1, table.shape[-1]) ** 2, axis=0))
+        if numpy.any(spread > LARGEST_HELD_OUT):
+            current = CURRENTS[int(numpy.argmax(spread))]
+            raise ModelError(f"the fit of {current} {described} misses the levels of {VARIABLES[axis]} that it was not fitted to "
+                             f"by {numpy.max(spread):.3g} A in rms, more than {LARGEST_HELD_OUT:.3g} A, so the sweep stepped or "
+                             f"its levels are too few for the degree")
+        if axis != OUTPUT_DIFFERENCE:
+            continue
+        at_centre = numpy.moveaxis((predicted - table)[centre], 1, 0)
+        by_level = numpy.sqrt(numpy.mean(at_centre**2, axis=1)) / numpy.sqrt(1 + gain**2)[:, None]
+        typical = numpy.median(by_level, axis=0)
+        # A level missed by less than a tenth of the scatter bound is no step, however small the median.
+        for current, (column, median) in enumerate(zip(by_level.T, typical)):
+            worst = int(numpy.argmax(column))
+            if column[worst] > CONCENTRATION * median and column[worst] > LARGEST_SCATTER / 10:
+                raise ModelError(f"the fit of {CURRENTS[current]} {described} misses the level {VARIABLES[axis]} = "
+                                 f"{levels[axis][worst]:.4g} V of the sweep {path}, left out, {column[worst] / median:.3g} times "
+                                 f"as far as the median level, so the sweep stepped there")
     return fit, residual, scatter
+
+
+def _inner(found):
+    """Which levels lie in the inner half of their range."""
+    middle, half = (found[0] + found[-1]) / 2, (found[-1] - found[0]) / 2
+    return numpy.abs(found - middle) <= (0.5 + 1e-9) * half
 
 
 @dataclasses.dataclass
@@ -80,7 +135,7 @@ class Ota:
     """
 
     currents: Polynomial
-    residual: numpy.ndarray  # largest misfit of each current over the inner half of the common-mode ranges, A
+    residual: numpy.ndarray  # largest misfit of each current at the points fitted, over the inner half of the common-mode ranges, A
     scatter: numpy.ndarray  # rms misfit over the same points, A
     dynamics: "Dynamics | None" = None
 
@@ -90,19 +145,27 @@ class Ota:
         """The OTA fitted to a sweep table.
 
         An OTA far off balance bends more along its output difference than a balanced one. Where the fit misses
-        its bounds, it is tried once more with higher_output_degree in that variable, and the sweep is refused
-        only when that fit misses as well or the grid has too few output levels for it.
+        its sweep, it is tried once more with higher_output_degree in that variable, judged the same way, and the
+        sweep is refused only when that fit misses as well or the grid has too few output levels to leave one out
+        at that degree.
         """
         columns = read_table(path)
         points = coordinates(*(columns[name] for name in VOLTAGES))
         values = numpy.stack([columns[name] for name in CURRENTS], axis=1)
         try:
-            fit, residual, scatter = _judged_fit(points, values, degrees, largest_residual, largest_scatter, path)
-        except ModelError:
+            levels, table = grid(points, values)
+        except FitError as error:
+            raise ModelError(f"the sweep {path} can't be fitted: {error}") from None
+        try:
+            fit, residual, scatter = _judged_fit(points, values, levels, table, degrees, largest_residual, largest_scatter, path)
+        except ModelError as first:
             higher = (*degrees[:2], higher_output_degree, *degrees[3:])
-            if higher_output_degree <= degrees[2] or len(numpy.unique(numpy.round(points[:, 2], 9))) <= higher_output_degree:
+            if higher_output_degree <= degrees[2] or len(levels[OUTPUT_DIFFERENCE]) < higher_output_degree + 2:
                 raise
-            fit, residual, scatter = _judged_fit(points, values, higher, largest_residual, largest_scatter, path)
+            try:
+                fit, residual, scatter = _judged_fit(points, values, levels, table, higher, largest_residual, largest_scatter, path)
+            except ModelError as second:
+                raise ModelError(f"{first}; at degree {higher_output_degree} in {VARIABLES[OUTPUT_DIFFERENCE]}, {second}") from None
         return cls(fit, residual, scatter, Dynamics.from_table(admittance) if admittance else None)
 
     def __call__(self, inp, inn, outp, outn):

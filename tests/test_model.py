@@ -1,4 +1,6 @@
+import importlib
 import math
+import sys
 from pathlib import Path
 
 import numpy
@@ -79,6 +81,60 @@ def test_stepped_sweep_fails(tmp_path):
     numpy.savetxt(path, numpy.stack([columns[name] for name in names], axis=1), header=" ".join(names), comments="")
     with pytest.raises(ModelError, match="stepped"):
         Ota.from_table(path, DEGREES)
+
+
+def test_stepped_sweep_on_equal_levels_is_refused(tmp_path):
+    # The tt sweep of one extracted OTA on 33 equally spaced output levels, with 2 pA more between the outputs at
+    # outp - outn = 0.1 V. A fit of degree 30 there passed within 0.09 pA rms of the points fitted and took the
+    # model's THD at 200 mVpp and code 7 from -63.99 to -59.40 dB. At degree 28 the jump now shows at the points
+    # fitted, and 33 levels leave none to spare for degree 34.
+    with pytest.raises(ModelError, match="at degrees 13, 2, 28, 4, so the sweep stepped"):
+        Ota.from_table(CASES / "stepped_equal_sweep.txt")
+
+    # Without its jump the sweep is refused all the same: left out, a level next to an end of equally spaced
+    # levels is lost to the fit's oscillation.
+    stepped_sweeps = cases_module("stepped_sweeps")
+    rows, _ = stepped_sweeps.stepped(stepped_sweeps.read(CASES / "stepped_equal_sweep.txt"), jump=-stepped_sweeps.JUMP)
+    stepped_sweeps.write(tmp_path / "equal.txt", rows, ["the jump taken out by tests/test_model.py"])
+    with pytest.raises(ModelError, match="misses the levels of outp - outn that it was not fitted to"):
+        Ota.from_table(tmp_path / "equal.txt")
+
+
+def test_sweep_on_lobatto_levels_is_taken():
+    ota = Ota.from_table(CASES / "lobatto_sweep.txt")
+    assert ota.currents.degrees == (13, 2, 28, 4)
+    assert max(ota.scatter[:2]) < 0.1e-12
+
+
+def cases_module(name):
+    if str(CASES) not in sys.path:
+        sys.path.insert(0, str(CASES))
+    return importlib.import_module(name)
+
+
+def lobatto_stepped(path, jump):
+    stepped_sweeps = cases_module("stepped_sweeps")
+    rows, level = stepped_sweeps.stepped(stepped_sweeps.read(CASES / "lobatto_sweep.txt"), jump=jump)
+    stepped_sweeps.write(path, rows, ["stepped by tests/test_model.py"])
+    return level
+
+
+# A jump between the outputs at the level nearest 0.1 V, on the Chebyshev-Lobatto levels. 2 pA shows at the points
+# fitted. 1 pA, which the fit of degree 24 on equally spaced levels passed, is refused at 6.7 times the median
+# level's held-out misfit, and so is 0.5 pA at 3.6 times. Unrefused, 1 pA would take the model's THD at tt and
+# code 7 from -63.92 to -62.87 dB. A quarter of a picoampere passes, and moves that THD by 0.22 dB.
+@pytest.mark.parametrize("jump, reason", [(2e-12, "at degrees 13, 2, 28, 4, so the sweep stepped"),
+                                          (1e-12, "outp - outn = {level:.4g} V .* so the sweep stepped there"),
+                                          (0.5e-12, "outp - outn = {level:.4g} V .* so the sweep stepped there")])
+def test_a_step_at_one_output_level_is_refused(tmp_path, jump, reason):
+    level = lobatto_stepped(tmp_path / "stepped.txt", jump)
+    with pytest.raises(ModelError, match=reason.format(level=level)):
+        Ota.from_table(tmp_path / "stepped.txt")
+
+
+def test_a_quarter_picoampere_step_passes(tmp_path):
+    lobatto_stepped(tmp_path / "stepped.txt", 0.25e-12)
+    assert Ota.from_table(tmp_path / "stepped.txt").currents.degrees == (13, 2, 28, 4)
 
 
 def bent_table(path, bend):

@@ -3,7 +3,7 @@ import numpy
 REFERENCE = 0.5
 DIFFERENTIAL = numpy.linspace(-0.3, 0.3, 13)
 INPUT_COMMON = (-0.02, 0.0, 0.02)
-OUTPUT_DIFFERENTIAL = numpy.linspace(-0.2, 0.2, 3)
+OUTPUT_DIFFERENTIAL = numpy.linspace(-0.2, 0.2, 5)
 OUTPUT_COMMON = numpy.linspace(-0.02, 0.02, 3)
 TRANSCONDUCTANCE = 20e-9
 CUBIC = -0.05e-6
