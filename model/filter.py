@@ -93,30 +93,39 @@ class Filter:
         return matrix
 
     def node_currents(self, nodes, lagged):
-        """Currents into xp, xn, yp, yn. nodes holds all six voltages, lagged the two inputs seen by each OTA."""
-        outputs = numpy.array([[nodes[positive], nodes[negative]] for positive, negative in OUTPUTS])
-        into = self.ota(lagged[:, 0], lagged[:, 1], outputs[:, 0], outputs[:, 1])
-        currents = numpy.zeros(6)
-        for (positive, negative), (well_p, well_n), flowing in zip(OUTPUTS, INPUTS, into):
-            currents[positive] += flowing[0]
-            currents[negative] += flowing[1]
-            currents[well_p] -= flowing[2]
-            currents[well_n] -= flowing[3]
-        return currents[XP:]
+        """Currents into xp, xn, yp, yn, for each row of nodes (all six voltages) and lagged (the two inputs seen by
+        each OTA), both as arrays of rows."""
+        nodes, lagged = numpy.atleast_2d(nodes), lagged.reshape(-1, 4, 2)
+        outputs = nodes[:, numpy.array(OUTPUTS)]
+        into = self.ota(lagged[..., 0].ravel(), lagged[..., 1].ravel(), outputs[..., 0].ravel(), outputs[..., 1].ravel())
+        into = into.reshape(len(nodes), 4, 4)
+        currents = numpy.zeros((len(nodes), 6))
+        for index, ((positive, negative), (well_p, well_n)) in enumerate(zip(OUTPUTS, INPUTS)):
+            currents[:, positive] += into[:, index, 0]
+            currents[:, negative] += into[:, index, 1]
+            currents[:, well_p] -= into[:, index, 2]
+            currents[:, well_n] -= into[:, index, 3]
+        return currents[:, XP:]
 
-    def derivative(self, state, source_p, source_n):
-        """d/dt of (xp, xn, yp, yn, then w of each OTA's two inputs)."""
-        nodes = numpy.concatenate([[source_p, source_n], state[:4]])
-        seen = nodes[numpy.array(INPUTS)]
-        held = state[4:].reshape(4, 2)
+    def derivatives(self, states, sources_p, sources_n):
+        """d/dt of (xp, xn, yp, yn, then w of each OTA's two inputs), for each row of states and its sources."""
+        states = numpy.atleast_2d(states)
+        sources = numpy.broadcast_to(numpy.stack([sources_p, sources_n], axis=-1), (len(states), 2))
+        nodes = numpy.concatenate([sources, states[:, :4]], axis=1)
+        seen = nodes[:, numpy.array(INPUTS)]
+        held = states[:, 4:].reshape(-1, 4, 2)
         share = self.dynamics.lead / self.dynamics.lag
         lagged = held + share * (seen - held)
-        return numpy.concatenate([self.inverse @ self.node_currents(nodes, lagged), ((seen - held) / self.dynamics.lag).ravel()])
+        return numpy.concatenate([self.node_currents(nodes, lagged) @ self.inverse.T,
+                                  ((seen - held) / self.dynamics.lag).reshape(len(states), -1)], axis=1)
+
+    def derivative(self, state, source_p, source_n):
+        return self.derivatives(state, source_p, source_n)[0]
 
     def solve_rest(self):
         def residual(voltages):
             nodes = numpy.concatenate([[self.reference] * 2, voltages])
-            return self.node_currents(nodes, nodes[numpy.array(INPUTS)]) * 1e9
+            return self.node_currents(nodes, nodes[numpy.array(INPUTS)])[0] * 1e9
 
         found = optimize.root(residual, numpy.full(4, self.reference), method="hybr", options={"xtol": 1e-12})
         if not found.success:
@@ -125,15 +134,17 @@ class Filter:
         return numpy.concatenate([found.x, nodes[numpy.array(INPUTS)].ravel()])
 
     def jacobian(self, state, source_p, source_n):
-        """d derivative / d state, and d derivative / d (source_p - source_n) with the source common mode held."""
-        columns = []
-        for index in range(len(state)):
-            step = numpy.zeros(len(state))
-            step[index] = STEP
-            columns.append((self.derivative(state + step, source_p, source_n) - self.derivative(state - step, source_p, source_n)) / (2 * STEP))
-        drive = (self.derivative(state, source_p + STEP / 2, source_n - STEP / 2)
-                 - self.derivative(state, source_p - STEP / 2, source_n + STEP / 2)) / (2 * STEP)
-        return numpy.stack(columns, axis=1), drive
+        """d derivative / d state, and d derivative / d (source_p - source_n) with the source common mode held.
+
+        Central differences, every perturbed state in one call of the OTA.
+        """
+        steps = STEP * numpy.eye(len(state))
+        states = numpy.concatenate([state + steps, state - steps, [state, state]])
+        half = STEP / 2 * numpy.array([0.0] * (2 * len(state)) + [1.0, -1.0])
+        found = self.derivatives(states, source_p + half, source_n - half)
+        matrix = (found[:len(state)] - found[len(state):2 * len(state)]).T / (2 * STEP)
+        drive = (found[-2] - found[-1]) / (2 * STEP)
+        return matrix, drive
 
     def transfer(self, frequencies, injection="source"):
         """yp - yn per volt of differential source, or per ampere of a current vector into (xp, xn, yp, yn)."""

@@ -40,7 +40,7 @@ class Polynomial:
         scaled = self.scaled(points)
         result = self.coefficients
         for axis, degree in enumerate(self.degrees):
-            basis = chebyshev.chebvander(scaled[:, axis], degree)
+            basis = chebyshev_basis(scaled[:, axis], degree)
             if axis == 0:
                 result = numpy.einsum("pa,ka...->pk...", basis, result)
             else:
@@ -79,6 +79,18 @@ class Polynomial:
             inverse = numpy.linalg.pinv(chebyshev.chebvander((found - centre[axis]) / half_width[axis], degree))
             coefficients = numpy.moveaxis(numpy.tensordot(inverse, coefficients, axes=([1], [axis + 1])), 0, axis + 1)
         return cls(centre, half_width, coefficients)
+
+
+def chebyshev_basis(u, degree):
+    """T_0(u) to T_degree(u) at each u, as points by degrees.
+
+    Inside -1 to 1 this is cos(k arccos u) in one step, since the recurrence costs a numpy call for each degree and
+    the model evaluates a few points at a time. Outside, the recurrence serves.
+    """
+    u = numpy.asarray(u, dtype=float)
+    if numpy.all(numpy.abs(u) <= 1):
+        return numpy.cos(numpy.arccos(u)[:, None] * numpy.arange(degree + 1))
+    return chebyshev.chebvander(u, degree)
 
 
 def span(levels):
