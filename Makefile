@@ -4,6 +4,7 @@ PACKAGES := numpy scipy pytest matplotlib
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+TIME ?= /usr/bin/time
 
 .PHONY: all response test packages
 
@@ -17,11 +18,13 @@ response: packages layout
 	signoff sim signoff/durabiquad.toml trim --corner tt --at vdd=1.0 --at temp=27 --at input_cm=0.5 -j 1 --out build/response
 	@cat build/response/spec/trim/*/command.log
 
+# Each configuration's CPU time, user plus system of signoff and every simulation it starts, is printed after
+# its run, since CI's budget is set in CPU time.
 test: packages layout
 	$(PYTHON) -m pytest -q tests
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "signoff run $$configuration"; \
-		signoff run $$configuration || exit 1; \
+		$(TIME) -f "cpu time of $$configuration: %U s user, %S s system, %e s wall" signoff run $$configuration || exit 1; \
 	done
 
 # drawn OTA, with the layers that Magic leaves out of rhigh
@@ -31,6 +34,12 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/magic.log 2>&1; \
 		test -f build/layout/ota.gds || (grep -i error build/layout/magic.log; exit 1)
 	$(LAYOUT_PYTHON) layout/rhigh_layers.py build/layout/ota.gds
+
+# the sampler kinds that return their plates, which carry no row, at the three corners, outside CI
+.PHONY: samplers
+samplers: packages layout
+	signoff sim signoff/durabiquad.toml sampler_reset --corner tt,slow_cold,fast_hot -j $(or $(JOBS),3) --out build/samplers
+	@cat build/samplers/spec/sampler_reset/*/command.log
 
 # shortest benches at the crossings of the specification's ranges, outside CI
 .PHONY: crossings

@@ -7,7 +7,10 @@ PASS_HZ = 20.0
 STOP_HZ = 1500.0
 AMPLITUDE = 0.05
 SETTLING = 20e-3
-PERIODS = 4
+
+# Two periods of the 20 Hz tone, not four: at the three corners and the circuits of commit 49dc00d the gain
+# moved by less than 1e-5 dB and the stop-band figure by at most 0.002 dB.
+PERIODS = 2
 
 
 def figures(setup, code, name="two_tones"):

@@ -142,12 +142,16 @@ def run(setup, code, kind, rate, amplitude, options=OPTIONS, name=None):
 
 
 def main():
+    wanted = sys.argv[1:] or [kind.prefix for kind in KINDS]
+    if unknown := [name for name in wanted if name not in {kind.prefix for kind in KINDS}]:
+        sys.exit(f"sampler bench failed: no kind of sampler is called {', '.join(unknown)}")
+    kinds = [kind for kind in KINDS if kind.prefix in wanted]
     try:
         setup = spice.setup()
         code = trim.choose_code(setup)
         frequency, response = spice.ac_response(setup, code, setup.supply, setup.temperature, "held_code")
         amplitude = OUTPUT_SWING / 2 / measure.gain_at(frequency, response, FREQUENCY)
-        found = {(kind, rate): run(setup, code, kind, rate, amplitude) for kind in KINDS for rate in PERIODS}
+        found = {(kind, rate): run(setup, code, kind, rate, amplitude) for kind in kinds for rate in PERIODS}
     except (spice.SimulationError, measure.MeasurementError, trim.SearchError) as error:
         sys.exit(f"sampler bench failed: {error}")
 

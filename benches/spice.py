@@ -208,7 +208,7 @@ def run(folder, name, text, temperature, outputs):
 
 def ac_response(setup, code, supply, temperature, name):
     """Differential response of the filter, outp - outn over the differential source, from 1 Hz to 10 kHz."""
-    control = ["save outp outn sourcep sourcen", "op", "ac dec 50 1 10k", f"wrdata {name}.txt v(outp) v(outn) v(sourcep) v(sourcen)"]
+    control = ["save outp outn sourcep sourcen", "ac dec 50 1 10k", f"wrdata {name}.txt v(outp) v(outn) v(sourcep) v(sourcen)"]
     text = deck(setup, f"ac response of {setup} at code {code}, {supply:g} V, {temperature:g} C",
                 circuit(setup.vcm, code, supply, temperature, input_cm=setup.input_cm), temperature, control)
     run(setup.folder, name, text, temperature, [f"{name}.txt"])

@@ -9,8 +9,12 @@ from . import headroom, measure, spice, trim
 FREQUENCY = 20.0
 OUTPUT_SWING = 0.2
 SETTLING = 20e-3
-PERIODS = 4
 HALF_PERIODS = 2
+
+# The full-level record spans two periods, as the half-level one does. Against four, at the three corners and
+# the circuits of commit 49dc00d, THD moved by 0.002, 0.022 and 0.007 dB (tt, slow_cold, fast_hot), the floor
+# by at most 0.02 uV, and the ripple, common-mode, headroom and well figures by less than their last digit.
+PERIODS = 2
 HARMONICS = range(2, 10)
 FLOOR_MARGIN_DB = 10.0
 SWING_TOLERANCE = 0.1

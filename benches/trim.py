@@ -63,7 +63,7 @@ def search_control(supply, target=TARGET_HZ, codes=CODES, name="search"):
         for bit in reversed(range(bits)):
             lines.append(f"let level = {supply:.6g} * (floor(code / {1 << bit}) - 2 * floor(code / {2 << bit}))")
             lines.append(f"alter vtrim{bit} dc = $&level")
-        lines += ["op", "ac dec 50 1 10k", f"wrdata {name}_code{{$&code}}.txt v(outp) v(outn) v(sourcep) v(sourcen)",
+        lines += ["ac dec 50 1 10k", f"wrdata {name}_code{{$&code}}.txt v(outp) v(outn) v(sourcep) v(sourcen)",
                   "let gain = mag((v(outp) - v(outn)) / (v(sourcep) - v(sourcen)))", "let edge = gain[0] / sqrt(2)",
                   "meas ac f3db when gain = $&edge fall = 1", "let known[code] = 1"]
         return ["  " + line for line in lines]

@@ -213,4 +213,4 @@ def test_search_control_sets_each_bit_of_the_code_at_the_supply():
     assert lines.index("let level = 0.9 * (floor(code / 8) - 2 * floor(code / 16))") + 1 == lines.index("alter vtrim3 dc = $&level")
     assert "let level = 0.9 * (floor(code / 1) - 2 * floor(code / 2))" in lines
     assert sum(line.strip().startswith("alter vtrim") for line in lines) == 3 * 4
-    assert sum(line.strip() == "op" for line in lines) == 3
+    assert sum(line.strip().startswith("ac ") for line in lines) == 3
