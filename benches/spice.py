@@ -104,12 +104,12 @@ class Tone:
     amplitude: float  # differential peak, at the source side of the input resistors
 
 
-def circuit(vcm, code, supply, temperature, tones=(), switched=False, input_cm=None, loads=True):
+def circuit(vcm, code, supply, temperature, tones=(), switched=False, input_cm=None, loads=True, pins=True):
     """The filter with its sources and loads. The differential AC input is 1 V, split in antiphase.
 
     With switched, each trim pin is driven through its resistor by a source vtrimN, so that a search can alter the code.
     The input sources sit at input_cm, vcm where it is None. Without loads the outputs are left for the caller's
-    converter.
+    converter, and without pins the trim pins are left for the caller's drivers.
     """
     input_cm = vcm if input_cm is None else input_cm
     if not 0 <= code <= 15 or int(code) != code:
@@ -124,7 +124,7 @@ def circuit(vcm, code, supply, temperature, tones=(), switched=False, input_cm=N
     ]
 
     # trim code
-    for bit in (3, 2, 1, 0):
+    for bit in ((3, 2, 1, 0) if pins else ()):
         if switched:
             lines.append(f"vtrim{bit} level{bit} 0 {supply if int(code) >> bit & 1 else 0:.6g}")
             lines.append(f"rtrim{bit} trim{bit} level{bit} {TRIM_RESISTANCE}")
@@ -244,23 +244,25 @@ def nodeset(setup, circuit_text, name, card=".nodeset"):
 
 
 def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), held=False, loads=True, added=(),
-           step=MAX_STEP):
+           step=MAX_STEP, pins=True, digits=None):
     """A transient from the operating point at the run's supply and temperature.
 
     Returns time and {node: voltage} for the output and source nodes and the named ones, in lower case.
     Below reltol 4e-6 the operating point fails even from a .nodeset, so held gives every node an .ic of the
     default-tolerance solution instead. ngspice holds the nodes there while it solves the operating point, and
     lets them go at the start of the transient (no uic, which would leave the models' inner nodes at 0 V).
-    loads is that of circuit, added holds lines that join the circuit, such as a converter of the caller's, and
-    step is the largest time step.
+    loads and pins are those of circuit, added holds lines that join the circuit, such as a converter or trim
+    drivers of the caller's, and step is the largest time step. digits, where given, replaces the 12 significant
+    digits that the record is written with, for a record whose steps near an edge are finer than those resolve.
     """
-    circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones, input_cm=setup.input_cm, loads=loads)
+    circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones, input_cm=setup.input_cm, loads=loads,
+                           pins=pins)
     if added:
         circuit_text = "\n".join([circuit_text, "", *added])
     start = nodeset(setup, circuit_text, name, ".ic" if held else ".nodeset")
     wanted = list(dict.fromkeys(["outp", "outn", "sourcep", "sourcen", *(node.lower() for node in nodes)]))
     control = [f"save {' '.join(wanted)}", f"tran {step} {stop_text(stop)} 0 {step}",
-               f"wrdata {name}.txt {' '.join(f'v({node})' for node in wanted)}"]
+               *([f"set numdgt={digits}"] if digits else []), f"wrdata {name}.txt {' '.join(f'v({node})' for node in wanted)}"]
     text = deck(setup, f"transient of {setup} at code {code}, {setup.supply:g} V, {setup.temperature:g} C",
                 circuit_text, setup.temperature, control, options, [start])
     run(setup.folder, name, text, setup.temperature, [f"{name}.txt"])
