@@ -46,6 +46,12 @@ rules: layout
 plots: packages layout
 	$(PYTHON) -m benches.plots --jobs $(or $(JOBS),4) --out build/plots --doc doc | tee build/plots.txt
 
+# disturbance of vcm and both nodes when the trim code steps between 7 and 8, at three corners, outside CI
+.PHONY: codestep
+codestep: packages layout
+	signoff sim signoff/durabiquad.toml codestep --corner tt,slow_cold,fast_hot -j 3 --out build/codestep
+	@for corner in tt slow_cold fast_hot; do echo "* corner $$corner"; cat build/codestep/spec/codestep/$$corner/command.log; done
+
 # picture of the drawn OTA for the documents
 .PHONY: picture
 picture: layout
