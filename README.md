@@ -35,7 +35,10 @@ about 19 dB of attenuation at 1.5 kHz beyond the ideal biquad's 40 dB.
 
 The filter is specified at its pins as well as in its benches. The output may drive only a sampler that
 keeps its charge between acquisitions, or a buffer, since a sampler that resets its plates after each
-conversion holds an output 0.6 to 1.5 dB low at every rate. The reference at vcm must come from a source
+conversion holds an output 0.6 to 1.5 dB low at every rate. A charge-redistribution (SAR) converter
+switches its sampling array during every conversion and so behaves as the kind that resets to vcm, which
+holds 0.57 to 1.04 dB low. Such a converter, and any other that resets or switches its sampling capacitor,
+needs a buffer. The reference at vcm must come from a source
 of at most 1 Mohm, since the selected trim units return their plates through it. The input common mode may
 lie anywhere from 0.45 to 0.55 V. The datasheet's section on the interfaces gives the figures.
 
