@@ -67,13 +67,15 @@ set devices {
 # the level at which their third-order terms cancel stays put. Each well is split into two equal
 # islands in the order inp, inn, inn, inp, and every input device has half its fingers in each
 # island of its well, mirrored about the centre of the column. The islands of one net are joined
-# through their ties and are equal, so both wells have the same area and perimeter.
+# through their ties and are equal, so both wells have the same area and perimeter. The split tails
+# lie so that the first and last source tracks of their channel, the only ones beside quiet nets, carry
+# mirror images (source1p and source2n).
 set tiers {
     {
         rails {-XCT1P XCT1P XCT2N XNCP1 XNON1 XNDP1 XNDN1 XNOP1 XNCN1 XCT2P XCT1N -XCT1N XNG1}
     }
     {
-        sources {-XT1P XT1P XT2N XT2P XT1N -XT1N -XPMP1 XPMP1 XPON1 XPOP1 XPMN1 -XPMN1
+        sources {-XT1P XT1P XT1N XT2P XT2N -XT2N -XPMP1 XPMP1 XPON1 XPOP1 XPMN1 -XPMN1
             -XPD XPD XPG -XPG}
         degeneration {-XR1 XR1 XR2 XR2 XR1 XR1 XR2 XR2 XR1 XR1 XR2 XR2 XR1 -XR1}
         input {-XM2P XM2P XM2P XM1P XM2P XM2P XM2P -XM2P |
@@ -92,6 +94,14 @@ set ports {inp inn outp outn senp senn vcm ib vdd vss}
 # The input fingers are packed between ties at the ends of each island, so that each finger has a
 # gate on either side, the dummies' or its neighbours'.
 set packed {input}
+
+# The rows on the inn well are drawn with their drains to the right, so that each channel of the input
+# column holds one half of the pair and the two halves see mirror images of each other's routes. Every
+# track of the column runs 1 um past both of its ends, since the inp islands reach the ends and the inn
+# islands only the middle, and a track that stopped at an end would leave the next one open to the end
+# island.
+set mirrored {inn}
+set balanced {input}
 
 set pitch 0.8
 set tapheight 1.0
@@ -210,6 +220,11 @@ proc block_plan {order shared} {
             lappend groups [list $previous $start [expr {$y - 0.5}]]
             # neighbouring wells stay 2 um apart, NW.b1 asks 1.8 between nets
             set y [expr {$y + 2.5}]
+            # Two islands of one well stay 8 um apart, so that their facing ends see as much bare substrate
+            # within the extraction's side halo of 8 um as the ends of the column do.
+            if {$bulk eq $previous} {
+                set y [expr {$y + 6.0}]
+            }
         }
         if {$bulk ne $previous || $split || !$shared} {
             if {$bulk ne $previous || $split} {
@@ -230,28 +245,33 @@ proc block_plan {order shared} {
     return [list $width [expr {$y - 0.5}] $items [expr {$type eq "pmos" ? $groups : {}}]]
 }
 
-# connections of a block to its two channels: side, net, y, kind, terminal x
+# connections of a block to its two channels: side, net, y, kind, terminal x, and whether the
+# stub is on its row's drain side
 proc block_stubs {plan} {
     lassign $plan width height items
     set stubs {}
     foreach item $items {
         if {[lindex $item 0] eq "tie"} {
             lassign $item kind tie net y
-            lappend stubs [list left $net [expr {$y + $::tapheight / 2.0}] tie 0]
+            set near [expr {$net in $::mirrored ? "right" : "left"}]
+            lappend stubs [list $near $net [expr {$y + $::tapheight / 2.0}] tie 0 1]
             continue
         }
         lassign $item kind row cx cy
         lassign $row type w l drain gate source bulk
         set reach [expr {$l / 2.0 + ($type eq "rhigh" ? 0.24 : 0.19)}]
-        # the left terminal's pad sits low to keep clear of the gate stub above it
+        set sign [expr {$bulk in $::mirrored ? 1 : -1}]
+        set near [expr {$sign > 0 ? "right" : "left"}]
+        set far [expr {$sign > 0 ? "left" : "right"}]
+        # the drain's pad sits low to keep clear of the gate stub above it
         if {$drain eq "-"} {
-            lappend stubs [list left $gate [expr {$cy + $w / 2.0 + 0.22}] gate $cx]
+            lappend stubs [list $near $gate [expr {$cy + $w / 2.0 + 0.22}] gate $cx 1]
             continue
         }
-        lappend stubs [list left $drain [expr {$cy - ($type eq "rhigh" ? 0 : 0.1)}] terminal [expr {$cx - $reach}]]
-        lappend stubs [list right $source $cy terminal [expr {$cx + $reach}]]
+        lappend stubs [list $near $drain [expr {$cy - ($type eq "rhigh" ? 0 : 0.1)}] terminal [expr {$cx + $sign * $reach}] 1]
+        lappend stubs [list $far $source $cy terminal [expr {$cx - $sign * $reach}] 0]
         if {$gate ne "-"} {
-            lappend stubs [list left $gate [expr {$cy + $w / 2.0 + 0.22}] gate $cx]
+            lappend stubs [list $near $gate [expr {$cy + $w / 2.0 + 0.22}] gate $cx 1]
         }
     }
     return $stubs
@@ -266,10 +286,15 @@ foreach tier $tiers {
         set stubs [block_stubs $plan]
         set channel(left) {}
         set channel(right) {}
-        foreach stub $stubs {
-            lassign $stub side net
-            if {[lsearch $channel($side) $net] < 0} {
-                lappend channel($side) $net
+        # Each channel takes the nets of its rows' drain side first. In a balanced block the gates come
+        # last, so that their tracks screen the sources from the next block's tracks.
+        foreach pass {0 1 2} {
+            foreach stub $stubs {
+                lassign $stub side net y kind x near
+                set order [expr {$kind eq "gate" && $name in $balanced ? 2 : 1 - $near}]
+                if {$order == $pass && [lsearch $channel($side) $net] < 0} {
+                    lappend channel($side) $net
+                }
             }
         }
         foreach side {left right} {
@@ -292,6 +317,15 @@ dict for {net list} $users {
     }
 }
 
+# The sources of the input pairs follow the input common mode, so a coupling that one source has and its
+# mirror lacks turns common mode into differential output. Their bus lines lie together in an order that
+# is its own mirror, between the two mirror taps, and all span the same length.
+set busgroups {{mirrorp mirrorp_tap source1p source2p source1n source2n mirrorn_tap mirrorn}}
+foreach group $busgroups {
+    set at [tcl::mathfunc::min {*}[lmap net $group {lsearch $bus $net}]]
+    set bus [linsert [lmap net $bus {expr {$net in $group ? [continue] : $net}}] $at {*}$group]
+}
+
 # placement of the blocks, the bus between the two tiers
 proc busline {net} {
     return [expr {3.0 + [lsearch $::bus $net] * $::pitch}]
@@ -307,7 +341,9 @@ foreach block $blocks {
     lassign $plan width height
     set gapright 2.0
     set x0 [expr {[lindex $tierx $tier] + 1.0 + 2.0 + ([llength $left] - 1) * $pitch}]
-    set y0 [expr {$tier == 0 ? -$height : $bustop + 2.0}]
+    # The input column sits 2 um higher than the other blocks, which puts the bus lines beneath it beyond
+    # the extraction's side halo of 8 um from its wells.
+    set y0 [expr {$tier == 0 ? -$height : $bustop + ($name in $balanced ? 4.0 : 2.0)}]
     set x1 [expr {$x0 + $width}]
     lset tierx $tier [expr {$x1 + $gapright + [llength $right] * $pitch + 1.0}]
     lappend placed [list $name $x0 $y0 $x1 $plan $stubs $left $right $gapright]
@@ -340,6 +376,9 @@ foreach block $placed {
             }
             if {[lsearch $bus $net] >= 0} {
                 lappend ys [busline $net]
+            }
+            if {$name in $balanced} {
+                lappend ys [expr {$y0 - 1.0}] [expr {$y0 + [lindex $plan 1] + 1.0}]
             }
             dict set tracks "$name $side $net" [list [snap $x] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
             incr k
@@ -458,10 +497,18 @@ dict for {key track} $tracks {
 foreach net $bus {
     set y [busline $net]
     set xs {}
+    set group {}
+    foreach members $busgroups {
+        if {$net in $members} {
+            set group $members
+        }
+    }
     dict for {key track} $tracks {
         if {[lindex $key 2] eq $net} {
-            lappend xs [lindex $track 0]
             pads via4 [lindex $track 0] $y
+        }
+        if {[lindex $key 2] eq $net || [lindex $key 2] in $group} {
+            lappend xs [lindex $track 0]
         }
     }
     rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
