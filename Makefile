@@ -46,6 +46,15 @@ rules: layout
 plots: packages layout
 	$(PYTHON) -m benches.plots --jobs $(or $(JOBS),4) --out build/plots --doc doc | tee build/plots.txt
 
+# rejection of input common mode for three mismatch samples at typical, for the datasheet, outside CI
+# Its sampled row goes into a configuration of its own under build/, since CI runs every row in signoff/.
+.PHONY: cm_mismatch
+cm_mismatch: layout
+	@printf '%s\n' 'include = "signoff/durabiquad.toml"' '[[spec]]' 'name = "cm_rejection_mismatch"' \
+		'figure = "cm_rejection.rejection_db"' 'unit = "dB"' 'samples = 3' 'stretch = true' \
+		'about = "as cm_rejection, for three mismatch samples at typical"' >build/cm_mismatch.toml
+	signoff sim build/cm_mismatch.toml cm_rejection --corner tt -j 2 --out build/cm_mismatch
+
 # picture of the drawn OTA for the documents
 .PHONY: picture
 picture: layout
