@@ -319,7 +319,9 @@ dict for {net list} $users {
 
 # The sources of the input pairs follow the input common mode, so a coupling that one source has and its
 # mirror lacks turns common mode into differential output. Their bus lines lie together in an order that
-# is its own mirror, between the two mirror taps, and all span the same length.
+# is its own mirror and all span the same length. The mirror taps and then the mirror gates close the group
+# on both sides, so that only its two end lines, on nets that barely follow the common mode, have
+# neighbours unlike their mirrors'.
 set busgroups {{mirrorp mirrorp_tap source1p source2p source1n source2n mirrorn_tap mirrorn}}
 foreach group $busgroups {
     set at [tcl::mathfunc::min {*}[lmap net $group {lsearch $bus $net}]]
