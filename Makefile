@@ -61,6 +61,15 @@ codestep: packages layout
 	signoff sim signoff/durabiquad.toml codestep --corner tt,slow_cold,fast_hot -j 3 --out build/codestep
 	@for corner in tt slow_cold fast_hot; do echo "* corner $$corner"; cat build/codestep/spec/codestep/$$corner/command.log; done
 
+# rejection of input common mode for three mismatch samples at typical, for the datasheet, outside CI
+# Its sampled row goes into a configuration of its own under build/, since CI runs every row in signoff/.
+.PHONY: cm_mismatch
+cm_mismatch: layout
+	@printf '%s\n' 'include = "signoff/durabiquad.toml"' '[[spec]]' 'name = "cm_rejection_mismatch"' \
+		'figure = "cm_rejection.rejection_db"' 'unit = "dB"' 'samples = 3' 'stretch = true' \
+		'about = "as cm_rejection, for three mismatch samples at typical"' >build/cm_mismatch.toml
+	signoff sim build/cm_mismatch.toml cm_rejection --corner tt -j 2 --out build/cm_mismatch
+
 # picture of the drawn OTA for the documents
 .PHONY: picture
 picture: layout
