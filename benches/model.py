@@ -49,16 +49,26 @@ def full_swing(filter):
     The level steps up until THD passes the limit, then the crossing is narrowed by interpolating THD in dB
     against log level. A level that takes the model out of the OTA's sweep is halved in log towards the last
     level inside. Where the limit is still not passed, the last level inside is returned with found False, so
-    the figure is a lower bound.
+    the figure is a lower bound. The level reached differs from the level asked for by the error of the linear
+    gain, so the narrowing can ask for the same level again and again. Levels within a part in a million of one
+    another, far below the figure's printed digits, are run once.
     """
-    below = thd_at(filter, SEARCH_START)
+    known = {}
+
+    def measured(level):
+        key = float(f"{level:.6g}")
+        if key not in known:
+            known[key] = thd_at(filter, level)
+        return known[key]
+
+    below = measured(SEARCH_START)
     if below[1] > FULL_SWING_THD_DB:
         raise ModelError(f"THD is {below[1]:.2f} dB already at {SEARCH_START:g} Vpp")
     level, outside = SEARCH_START, None
     while True:
         level = below[0] * SEARCH_FACTOR if outside is None else math.sqrt(below[0] * outside)
         try:
-            above = thd_at(filter, level)
+            above = measured(level)
         except ModelError:
             if outside is not None and outside / below[0] < 1 + 1e-2:
                 return below[0], False
@@ -71,7 +81,7 @@ def full_swing(filter):
     for _ in range(SEARCH_STEPS):
         share = (FULL_SWING_THD_DB - below[1]) / (above[1] - below[1])
         guess = math.exp(math.log(below[0]) + share * math.log(above[0] / below[0]))
-        point = thd_at(filter, guess)
+        point = measured(guess)
         if abs(point[1] - FULL_SWING_THD_DB) < 0.05:
             return point[0], True
         if point[1] > FULL_SWING_THD_DB:
