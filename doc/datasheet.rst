@@ -284,11 +284,16 @@ every rate, and lower the slower it samples. One that returns its plates to vss 
 of y down to between 0.26 and 0.30 V at every sample, and at fast_hot its held output loses 1.2 to 1.5 dB
 with THD near -53 dB.
 
+A charge-redistribution (SAR) converter switches its sampling array during every conversion, so it behaves
+as the kind that resets to vcm. It needs a buffer, as does any converter that resets or switches its
+sampling capacitor between acquisitions.
+
 The sampler bench loads each output with 2 pF through a transmission gate of the kit's devices, with 20 us
 acquisitions at 250, 500 and 1000 samples per second, and judges the differential voltage on the capacitors
 at the end of each acquisition against the source. The figures are gain at 20 Hz and THD at 200 mVpp of
 that held sequence, with the lowest common mode of node y in the reset kinds. Only the kind that keeps its
-charge is held to rows (sampler_gain within 0.5 dB, sampler_thd at most -46 dB).
+charge is held to rows (sampler_gain within 0.5 dB, sampler_thd at most -46 dB), in every CI run. The
+resetting kinds carry no row and run outside CI, by ``make samplers``.
 
 .. list-table::
    :header-rows: 1
@@ -410,6 +415,52 @@ The powerup bench starts the filter from a 100 us supply ramp with all four trim
      - 0
      - 0
 
+Trim code changes
+~~~~~~~~~~~~~~~~~
+
+A change of the trim code disturbs the common mode of the filter but not its signal. A deselected trim
+plate floats at the voltage that its switches' leakage sets, 0.62 V for bit 3 of cap_x at fast_hot, and when
+its switch closes it shares that charge with vcm through the reference's source resistance. The
+disturbance is stated here rather than removed, since any path that holds a deselected plate near vcm
+loads its node in normal operation.
+
+The codestep bench drives each trim pin from the kit's sg13g2_inv_1 through 40 fF of wire, puts vcm behind
+1 Mohm, and steps the code from 7 to 8 and back, the step in which every bit changes. Each start is from the
+operating point of the first code, and every node and plate is checked at rest before the step. The table
+gives the worse of the two steps, from ``make codestep`` on the circuits of commit acef6e1, extracted OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Peak of vcm from its value before the step
+     - +34.8 mV
+     - +14.5 mV
+     - +114.5 mV
+   * - Peak of the common mode of node x
+     - -9.6 mV
+     - -3.1 mV
+     - -45.1 mV
+   * - Peak of the common mode of node y
+     - -5.8 mV
+     - -2.0 mV
+     - -31.8 mV
+   * - Time until vcm, x and y stay within 1 mV
+     - 129, 194, 145 us
+     - 94, 137, 26 us
+     - 267, 388, 295 us
+   * - Peak of the differential voltage of x and y over 1 ms
+     - 1.0, 1.8 uV
+     - 0.4, 0.4 uV
+     - 1.0, 1.7 uV
+
+The differential peaks lie within the solver's own wander over the millisecond before the step (up to
+2.2 uV), so the filter's response is not disturbed. A converter should not sample within about 0.4 ms of a
+code change.
+
 Input common mode
 ~~~~~~~~~~~~~~~~~
 
@@ -462,6 +513,44 @@ The cut-off does not move with the input common mode, since only ota_in sees it 
 sets the passband gain, not the poles. The low end is the tighter one: at slow_cold a source of ota_in sits
 129.6 mV above its well there.
 
+Rejection of input common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mains interference reaches an ECG front end as common mode, so the filter must not turn input common mode
+into differential output. The cm_rejection bench drives both inputs in phase through their 10 kohm at
+60 Hz, at codes 0 and 15, and gives 1 V of input common mode over the differential output it causes. With no
+mismatch, the row cm_rejection holds it to at least 90 dB at every corner, on the extracted OTA. Mismatch
+between the two halves sets the rejection of a real part, and three mismatch samples at tt give 76 to
+81 dB, which is not a row (``make cm_mismatch`` on the circuits of commit acef6e1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code 0
+     - Code 15
+   * - no mismatch, tt
+     - 106.3 dB
+     - 106.4 dB
+   * - no mismatch, slow_cold
+     - 106.0 dB
+     - 106.3 dB
+   * - no mismatch, fast_hot
+     - 109.7 dB
+     - 110.0 dB
+   * - tt, mismatch sample 1
+     - 76.6 dB
+     - 78.1 dB
+   * - tt, mismatch sample 2
+     - 77.6 dB
+     - 81.1 dB
+   * - tt, mismatch sample 3
+     - 76.6 dB
+     - 76.0 dB
+
+Before the input column was drawn as mirror images the rejection was 68.4 to 69.0 dB with no mismatch, and
+67.7 to 68.4 dB on the same three samples, set by the layout's own asymmetry.
+
 Layout and area
 ---------------
 
@@ -477,13 +566,20 @@ n-well diode with the drawn area and perimeter on each node that an input well s
 116 fF at 0.5 V and 27 C (an AC run of the diode alone, whose figures the model's test of its well
 capacitance holds) and leaks about 3 pA at ff and 70 C (a dc run of the diode alone, outside CI).
 
+The input column's two halves are drawn as mirror images. The rows of the inp well drain to the left and
+those of the inn well to the right, each routing channel holds one half's tracks in mirrored order, and
+every track runs 1 um past both ends of the column. The source lines of the split tails run in an order that
+is its own mirror, so the sources, which follow the input common mode, load both halves alike. Every
+coupling of inp above 0.1 fF equals its mirror of inn within 0.4% in the extraction, and the smaller ones
+within 2 aF (``layout/mirror.py`` prints the table and fails on a miss).
+
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Area
    * - one OTA with its common-mode loop, drawn
-     - 79,487 um2
+     - 80,729 um2
    * - MIM capacitors of the whole filter, cap_cmim plate area
      - 50,817 um2
    * - rhigh of the whole filter, resistor body (eight resistors of 0.5 um by 507 um)
@@ -656,10 +752,20 @@ run can afford. It is fitted at each corner from simulations of one extracted OT
 makes at the same corner.
 
 * Currents. The OTA, fed by the bias bank and with its common-mode loop closed on its outputs, has all four
-  terminals forced. DC sweeps of its differential input run over a grid of its input common mode, output
-  difference and output common mode, about 40,000 points. Each of its four terminal currents (both
-  outputs and both wells) is fitted as a sum of products of Chebyshev polynomials in the differential and
-  common-mode input and output voltages, of degrees 13, 2, 24 and 4.
+  terminals forced. DC sweeps of its differential input, 81 equally spaced levels, run over a grid of its
+  input common mode (3 levels), output difference (49 Chebyshev-Lobatto levels over plus and minus 0.4 V)
+  and output common mode (5 levels), about 60,000 points. Each of its four terminal currents (both outputs
+  and both wells) is fitted as a sum of products of Chebyshev polynomials in the differential and
+  common-mode input and output voltages, of degrees 13, 2, 28 and 4, or 34 in the output difference where
+  degree 28 misses.
+* Judgement of the fit. Over the inner half of both common-mode ranges the fit misses the points it was
+  fitted to by at most 1 pA and 0.1 pA in rms. Each level of the input and of the output difference is left
+  out in turn and predicted by the fit to the others, which must then miss it by at most 0.2 pA in rms. At
+  the centre of the common-mode ranges no level of the output difference left out may be missed by more
+  than 3 times the median level, allowing for the noise gain of its prediction. A sweep that stepped at one
+  level is refused this way, since a fit of a degree close to the number of levels passes near every point
+  it was fitted to. The Chebyshev-Lobatto levels keep that prediction well conditioned at the ends of the
+  range, where equally spaced levels lose it to the fit's oscillation.
 * Dynamics. An AC run of the same circuit gives the lag of the OTA's transconductance, fitted as a pole
   and a zero from 1 to 300 Hz, and the capacitance of its inputs and outputs.
 * Noise. .noise of the same OTA with its outputs held through noiseless resistors gives the density of

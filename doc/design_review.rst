@@ -282,3 +282,80 @@ which the same reading raised. No limit of the specification was eased.
        sits at most 129.6 mV above its well.
      - The project's rows input_cm_thd, input_cm_forward and input_cm_f3db at both ends of the range at
        every corner.
+
+Review of the filter at its interfaces, as landed
+--------------------------------------------------
+
+A reviewer who had no part in the design read the landed change and ran decks of its own, then each finding
+was checked against the code or a run before anything was changed. It confirmed that open pins come up at
+code 0, that a kit inverter overrides a keeper within 50 us, that the input wells are equal, and that the
+rule script follows the kit's decks. No limit of the specification was eased, and no row, corner, mismatch
+sample or seed was removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The tt sweep with 2 pA more between the outputs at the one level where outp - outn = 0.1 V was
+       refused at the first degrees (0.134 pA rms against 0.1 pA) and accepted by the retry at degree 30
+       (0.09 pA rms), which took the model's THD at 200 mVpp and code 7 from -63.99 to -59.40 dB. At
+       degree 24 and no retry a 1 pA jump passed and moved THD by about 1 dB. The fit was judged only
+       at the points it was fitted to, which a series of a degree close to the 33 equally spaced levels
+       nearly interpolates.
+     - risks model_thd
+     - The output difference is swept on 49 Chebyshev-Lobatto levels and fitted at degree 28 (34 on a
+       retry). Every fit, at every degree, is also judged at each level of the input and output
+       difference left out in turn (at most 0.2 pA rms), and refused where the misfit along the output
+       difference is concentrated at one level (more than 3 times the median level's). The stepped
+       sweep, and the same sweep without its jump, are refused: left out, the levels next to the ends
+       of equally spaced levels are lost to the fit's oscillation. On the new levels a jump of 0.5 pA or
+       more is refused, and a quarter of a picoampere passes and moves THD by 0.22 dB (doc/failures.rst).
+     - ``tests/test_model.py`` on the stepped sweep and on the tt sweep of the new levels with jumps of
+       0.25 to 2 pA (``tests/cases``). Row model_thd and the planted pair fault, which a fit that passes
+       the same judgement catches through model_thd_level.
+   * - 24
+     - A deselected trim plate floats where leakage takes it, 0.62 V for bit 3 of cap_x at fast_hot. With
+       the pins driven by kit inverters and vcm behind 1 Mohm, the code step from 7 to 8 lifted vcm by
+       about 0.11 V and left it more than 1 mV off for about 0.27 ms, and the common mode of x dipped to
+       0.455 V. The differential glitch was 9 uV.
+     - minor, misleads users
+     - None to the arrays, since a path that holds a plate near vcm loads its node in normal operation.
+       The datasheet states the disturbance from a code-step bench at the three corners.
+     - ``make codestep`` (the codestep bench, which no row uses, so CI does not run it), its figures in
+       the datasheet, and ``tests/test_codestep.py`` for its measurements.
+   * - 25
+     - The sampler that keeps its charge is not a charge-redistribution converter. Such a converter
+       switches its array during each conversion, as the kind that resets to vcm, which holds 0.57 to
+       1.04 dB low at every corner and rate, outside the 0.5 dB that sampler_gain holds the other kind to.
+     - minor, misleads users
+     - README and datasheet name the converters that need a buffer. An output driver is a later mode.
+     - ``make samplers``, which runs the resetting kinds at the three corners for the datasheet.
+   * - 26
+     - The fresh-clone runs of 49dc00d took 103 to 133 CPU-minutes, the thd bench about 40, the sampler
+       16 to 21, the model 16 and the trim bench 8. The drawn leaves of the next stage and the second
+       product need about 110 more, against 200 in all.
+     - risks every landing
+     - The full-level THD and the two-tone records span two periods instead of four, each checked at the
+       three corners against four (the bench's comment gives the differences). The search and the
+       response decks no longer solve an operating point that their ac analysis solves again, which
+       leaves their outputs unchanged to the byte. The resetting sampler kinds, which carry no row, moved
+       to ``make samplers``. The model's Jacobian is evaluated in one call of the OTA. A longer largest
+       step was tried and refused (doc/failures.rst).
+     - The CPU time of each configuration, printed by ``make test`` in every CI log.
+   * - 27
+     - With no mismatch, the filter with the extracted OTA turned input common mode into differential
+       output at -70.1 dB at 50 Hz and -64 dB at 100 and 150 Hz, against -200 dB for the schematic. The
+       couplings of the input wells were not mirror images, for example inp to drainp 10.73 fF against
+       inn to drainn 5.80 fF.
+     - serious for an ECG chip, where mains arrives as common mode
+     - The input column's two halves are drawn as mirror images, and the sources' bus lines are ordered
+       as their own mirror. Every coupling of inp above 0.1 fF equals its mirror of inn within 0.4%, and
+       the smaller ones within 2 aF (``layout/mirror.py``).
+     - The project's row cm_rejection, at least 90 dB at 60 Hz at every corner with no mismatch, and
+       ``tests/test_mirror.py``. Three mismatch samples at tt in the datasheet (``make cm_mismatch``).

@@ -320,3 +320,79 @@ bounds, and refuses the sweep only when that misses as well. The faulted OTA the
 gives -25.1 dB at slow_cold (``signoff sim signoff/durabiquad.toml prediction --corner slow_cold`` on a copy
 with the fault applied). The OTA as drawn fits at the first degrees at every corner, so none of its figures
 moved.
+
+A fit that passed a stepped sweep
+---------------------------------
+
+The retry of the previous note let a sweep that stepped through. With 2 pA more between the outputs at the
+one level where outp - outn = 0.1 V, the tt sweep missed its bound at degree 24 (0.134 pA rms) and passed
+at degree 30 (0.090 pA rms), and the model's THD at 200 mVpp and code 7 went from -63.99 to -59.40 dB. At
+degree 24, 1 pA passed (0.090 pA rms) and moved THD to -62.97 dB. The cause is the judgement: on 33 equally
+spaced levels a Chebyshev series of degree 24 to 30 passes near every level, a step included, and it was
+judged only at the points it was fitted to.
+
+Judging on levels left out showed that the equally spaced levels could not carry such a degree at all. Left
+out, a level next to an end was predicted with a noise gain of about 2,800 at degree 24, so the clean sweep
+missed it by 38 nA. On 33 Chebyshev-Lobatto levels the gain stays below 2.6, but those levels lie 39 mV apart
+at the centre, where the common-mode loop's current bends most, and the centre level was missed by 0.64 pA
+at tt and 1.5 pA at slow_cold. Cubic splines with 8 to 20 equal intervals followed that bend worse than the
+series (0.08 to 2.7 pA rms at the points fitted). Along the input difference the misfit of a level left out
+gathers over a band near 0.29 V at tt and in the planted fault's sweeps (up to 14.7 times the median level's
+at slow_cold), which is the shape of the OTA rather than a step, and off the centre of the common-mode
+ranges the loop carries correction currents of a nanoampere or more whose misfit hides a step.
+
+The output difference is now swept on 49 Chebyshev-Lobatto levels, 26 mV apart at the centre, and fitted at
+degree 28, with a retry at 34. Each fit is also judged at each level of both differences left out in turn,
+and along the output difference at the centre of the common-mode ranges for a misfit concentrated at one
+level. The drawn OTA and the planted fault then fit at degree 28 at every corner. A jump of 0.5 pA or more is
+refused, and 0.25 pA passes and moves THD at tt by 0.22 dB. The figures of this note come from sweeps of the
+prediction bench (``signoff sim signoff/durabiquad.toml prediction``) on the OTA of commit 49dc00d, at tt on
+the equally spaced levels and at the three corners on the new ones, and from the model's record at the
+model's code on them, run by hand outside CI.
+
+A longer time step that slowed the THD records
+----------------------------------------------
+
+The THD records were tried with a largest step of 100 us instead of 25 us. At slow_cold the full-level
+record took 41 s against 66 s, but at tt it took 203 s against 77 s and at fast_hot 353 s, with a fifth as
+many time points as at 25 us, each costing about 13 times as much. At reltol 1e-6 Newton's method did not
+converge from the longer step's prediction, and the step was cut back again and again. The largest step stays
+at 25 us, and the full-level record spans two periods instead of four.
+
+A differential glitch under the solver's floor
+----------------------------------------------
+
+The codestep bench first held the differential voltages of x and y to a rest within 0.1 uV, then 1 uV,
+before the code step, and failed at every corner. The solver itself lets them wander by up to 7 uV over 5 ms
+at fast_hot at reltol 1e-5, and by 10 uV over 10 ms at 1e-6 even from a held operating point, as the THD
+bench's floor of 5 to 6 uV shows. The glitch is now read over 1 ms after the step and printed with the wander
+over 1 ms before it, and the differential rest is bounded at 10 uV, while the common modes and plates keep
+their 0.1 mV bound.
+
+Record times that did not rise
+------------------------------
+
+The codestep bench's record was refused at fast_hot for the step from 8 to 7, since two of its times were
+equal. Just after an inverter's input edge ngspice takes steps of about 1 fs, which 12 significant digits of
+a time of milliseconds do not tell apart. The record now takes the number of digits as an argument, and this
+bench writes 15.
+
+Input wells that did not couple as mirror images
+------------------------------------------------
+
+With no mismatch the filter with the extracted OTA rejected input common mode by only 68 dB at 60 Hz. Every
+row of the input column drained to the left, and each routing channel listed its tracks in the order they
+first appeared, so the inp track ran the whole column beside drainp while the inn track ran only its middle,
+beside gate and drainn. The outer inp islands also faced bare substrate within the 8 um over which Magic
+extracts side coupling, while the inner inn islands faced each other 2 um apart. The rows of the inn well now
+drain to the right, so each channel holds one half, every column track runs 1 um past both of its ends, the
+inn islands stand 8 um apart, and the gate tracks run outermost.
+
+That raised the rejection only to 74 dB. The split tails are current sources, so the bulk-driven sources
+follow the input common mode, and on the bus below the column source1p ran beside vdd and source1n beside
+mirrorp_tap, about 37 fF each with nothing like it on their mirrors. The four source lines now run in an
+order that is its own mirror, between the mirror taps and the mirror gates, all over one span, and the tails
+are placed in the order XT1P, XT1N, XT2P, XT2N. A track that ended at the bottom island had also left 10 aF
+between inp and drainn, and closing the bus group with the mirror taps alone moved 7.6 fF onto mirrorn, so
+the group ends with mirrorp and mirrorn, on quiet nets. Every coupling of inp above 0.1 fF now equals its
+mirror of inn within 0.4%, and the rejection is 106 to 110 dB (cm_rejection bench at the three corners).

@@ -120,7 +120,7 @@ and so are both stretch goals and every project row. `signoff/pending`, the list
 
 | Part | Area |
 |---|---|
-| one OTA with its common-mode loop, drawn (ota.area_um2) | 79,487 um2 |
+| one OTA with its common-mode loop, drawn (ota.area_um2) | 80,729 um2 |
 | MIM capacitors of the whole filter, cap_cmim plate area | 50,817 um2 |
 | rhigh of the whole filter, resistor body (eight resistors of 0.5 um by 507 um) | 2,028 um2 |
 
@@ -138,6 +138,13 @@ centres, and the common-mode load's fingers are common-centroid. Every array end
 without diffusion for a MOS, a shorted segment for rhigh), and every island of the input column has one at
 each end. A substrate or well tie runs along every row, except in the input islands, whose fingers are
 packed between ties at the ends of each island.
+
+The input column's two halves are drawn as mirror images. The rows of the inp well drain to the left and
+those of the inn well to the right, each routing channel holds one half's tracks in mirrored order, and
+every track runs 1 um past both ends of the column. The source lines of the split tails run in an order that
+is its own mirror, so the sources, which follow the input common mode, load both halves alike. Every
+coupling of inp above 0.1 fF equals its mirror of inn within 0.4% in the extraction, and the smaller ones
+within 2 aF (`layout/mirror.py` prints the table and fails on a miss).
 
 ![drawn OTA](doc/ota_layout.png)
 
@@ -163,10 +170,11 @@ packed between ties at the ends of each island.
 | layout/ota.tcl | the Magic script that draws the OTA from the kit's device generators |
 | layout/rhigh_layers.py, layout/picture.py | the layers that Magic leaves out of rhigh, and the picture of the layout |
 | layout/rules.py | the project's own measure of LU.b and the wide-line spaces, run by signoff as the rules bench |
+| layout/mirror.py | the couplings of inp in the extracted OTA against their mirrors of inn, which fails on a miss |
 | model/ | the Python model: the OTA's fitted currents and dynamics, the capacitances read from the netlist, and the filter |
-| benches/ | the benches that print the figures (among them the converter's sampler, the vcm pin, the power-up with open trim pins), the measurement code they share, the OTA's sweeps for the model, the crossings and the datasheet's curves |
+| benches/ | the benches that print the figures (among them the converter's sampler, the vcm pin, the power-up with open trim pins, the rejection of input common mode and the code step), the measurement code they share, the OTA's sweeps for the model, the crossings and the datasheet's curves |
 | signoff/ | the two sign-off configurations, the specification's limits and the list of open items |
-| tests/ | unit tests of the measurement code and the model, their inputs in tests/cases (the OTA tables written by tests/cases/ota_sweeps.py), and the planted faults in tests/faults |
+| tests/ | unit tests of the measurement code and the model, their inputs in tests/cases (the OTA tables written by tests/cases/ota_sweeps.py, and two tt sweeps of the OTA, one of them stepped, written by tests/cases/stepped_sweeps.py from runs of the prediction bench), and the planted faults in tests/faults |
 | doc/datasheet.rst | the datasheet: design, pins, operating conditions, results per corner, the interfaces, layout, curves, long records of the model, and the changes from the published OTA |
 | doc/design_review.rst | the reviews of the plan and of the changes to it, and what covers each finding |
 | doc/failures.rst | design failures met so far, with cause and fix |
@@ -193,7 +201,12 @@ failed is on the list in `signoff/pending`.
 prints the chosen trim code, the -3 dB frequency and the response. `make layout` draws the OTA into
 build/layout/ota.gds, `make rules` measures it, and `make picture` renews doc/ota_layout.png. `make test`
 draws the layout, runs the unit tests with pytest and then `signoff run` on every configuration in
-`signoff/`, whose rules bench measures the layout. `make crossings` runs the blocks' shortest benches at
-the crossings, and `make plots` runs the datasheet's benches and the model's long records and draws
-doc/response.png, doc/thd_level.png, doc/noise.png and doc/startup.png, both outside CI. The continuous
-integration script `.ci/run` runs `make` and `make test` and prints `signoff/pending`.
+`signoff/`, whose rules bench measures the layout, and prints each configuration's CPU time after its run.
+The continuous integration script `.ci/run` runs `make` and `make test` and prints `signoff/pending`.
+
+These targets run outside CI, and the datasheet keeps their results. `make crossings` runs the blocks'
+shortest benches at the crossings. `make plots` runs the datasheet's benches and the model's long records
+and draws doc/response.png, doc/thd_level.png, doc/noise.png and doc/startup.png. `make samplers` runs the
+converter's sampler kinds that reset their plates, `make codestep` steps the trim code between 7 and 8
+through kit inverters, each at the three corners, and `make cm_mismatch` gives the rejection of input common
+mode for three mismatch samples at tt.
