@@ -293,7 +293,8 @@ acquisitions at 250, 500 and 1000 samples per second, and judges the differentia
 at the end of each acquisition against the source. The figures are gain at 20 Hz and THD at 200 mVpp of
 that held sequence, with the lowest common mode of node y in the reset kinds. Only the kind that keeps its
 charge is held to rows (sampler_gain within 0.5 dB, sampler_thd at most -46 dB), in every CI run. The
-resetting kinds carry no row and run outside CI, by ``make samplers``.
+resetting kinds carry no row and run outside CI. Their figures below come from ``make samplers`` on the
+circuits of commit acef6e1, and those of the kind that keeps its charge from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -315,29 +316,29 @@ resetting kinds carry no row and run outside CI, by ``make samplers``.
      - 0.037 dB, -65.9 dB
      - -0.012 dB, -62.5 dB
    * - resets to vcm, 250 S/s
-     - -0.893 dB, -63.5 dB
-     - -0.864 dB, -65.7 dB
+     - -0.893 dB, -63.4 dB
+     - -0.864 dB, -65.6 dB
      - -1.036 dB, -62.1 dB
    * - resets to vcm, 500 S/s
-     - -0.650 dB, -63.1 dB
-     - -0.640 dB, -65.2 dB
-     - -0.792 dB, -61.6 dB
+     - -0.651 dB, -63.2 dB
+     - -0.641 dB, -65.2 dB
+     - -0.793 dB, -61.7 dB
    * - resets to vcm, 1000 S/s
-     - -0.571 dB, -62.0 dB
+     - -0.572 dB, -61.9 dB
      - -0.569 dB, -64.4 dB
      - -0.720 dB, -60.3 dB
    * - resets to vss, 250 S/s
-     - -0.923 dB, -63.4 dB, 301 mV
-     - -0.882 dB, -66.0 dB, 293 mV
-     - -1.504 dB, -53.2 dB, 259 mV
+     - -0.925 dB, -63.5 dB, 301 mV
+     - -0.884 dB, -66.0 dB, 293 mV
+     - -1.505 dB, -53.2 dB, 260 mV
    * - resets to vss, 500 S/s
-     - -0.690 dB, -63.2 dB, 301 mV
-     - -0.668 dB, -65.4 dB, 293 mV
-     - -1.298 dB, -53.8 dB, 259 mV
+     - -0.692 dB, -63.1 dB, 301 mV
+     - -0.670 dB, -65.5 dB, 293 mV
+     - -1.299 dB, -53.8 dB, 259 mV
    * - resets to vss, 1000 S/s
-     - -0.635 dB, -61.9 dB, 301 mV
-     - -0.623 dB, -64.6 dB, 293 mV
-     - -1.249 dB, -54.4 dB, 259 mV
+     - -0.637 dB, -62.0 dB, 301 mV
+     - -0.625 dB, -64.7 dB, 293 mV
+     - -1.250 dB, -54.4 dB, 259 mV
 
 Between acquisitions the converter's capacitor is disconnected, so node y's common-mode loop is also
 measured without it (cmloop bench, row cm_pm_open). Its least phase margin at codes 0 and 15 is 70.6,
