@@ -356,8 +356,10 @@ A longer time step that slowed the THD records
 The THD records were tried with a largest step of 100 us instead of 25 us. At slow_cold the full-level
 record took 41 s against 66 s, but at tt it took 203 s against 77 s and at fast_hot 353 s, with a fifth as
 many time points as at 25 us, each costing about 13 times as much. At reltol 1e-6 Newton's method did not
-converge from the longer step's prediction, and the step was cut back again and again. The largest step stays
-at 25 us, and the full-level record spans two periods instead of four.
+converge from the longer step's prediction, and the step was cut back again and again. At 50 us the thd
+bench took 464 CPU-seconds for the three corners against 311 at 25 us, with floors up to 1.5 uV higher
+(``signoff sim signoff/durabiquad.toml thd`` on the circuits of commit acef6e1, run by hand). The largest step
+stays at 25 us, and the full-level record spans two periods instead of four.
 
 A differential glitch under the solver's floor
 ----------------------------------------------

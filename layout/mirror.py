@@ -7,9 +7,7 @@ from pathlib import Path
 # The p and n halves of the OTA are drawn as mirror images, so every coupling of a net in the extracted
 # netlist should equal the coupling of its mirror to the mirror of the other net. The mirror exchanges
 # p and n, and for the split tails and sources also pairs 1 and 2, since the small device of pair 1
-# sits on inp and that of pair 2 on inn (source1p mirrors source2n). After `signoff extract signoff/ota.toml ota`,
-# `python3 layout/mirror.py build/extracted/ota.spice` prints the couplings of inp against those of inn and
-# fails on a miss.
+# sits on inp and that of pair 2 on inn (source1p mirrors source2n).
 NAME = re.compile(r"(in|out|sen|drain|mirror|sink|copy|source|tail|cm_tail)([12]?)([pn]?)(_tap)?")
 SWAP = {"1": "2", "2": "1", "p": "n", "n": "p", "": ""}
 SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
