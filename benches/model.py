@@ -9,8 +9,14 @@ from . import characterise, measure, spice, thd, trim
 
 FREQUENCY = thd.FREQUENCY
 LEVEL = thd.OUTPUT_SWING
-RECORD_PERIODS = 20
-SEARCH_PERIODS = 4
+
+# The model is periodic once settled, so four periods give its THD and ripple as twenty did: at the held code of
+# each corner of the CI run of commit fb41e40, 20, 4 and 2 periods gave the same THD to 1e-4 dB and the same
+# 40 Hz ripple to 1e-5 mV.
+RECORD_PERIODS = 4
+# The full-swing search's records span two periods. Against four, the full swing came out the same to 1e-10 at
+# each corner of the same run.
+SEARCH_PERIODS = 2
 FULL_SWING_THD_DB = -46.0
 SEARCH_START = 0.3
 SEARCH_FACTOR = 1.15

@@ -244,7 +244,7 @@ def nodeset(setup, circuit_text, name, card=".nodeset"):
 
 
 def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), held=False, loads=True, added=(),
-           step=MAX_STEP, pins=True, digits=None):
+           step=MAX_STEP, pins=True, digits=None, start=None):
     """A transient from the operating point at the run's supply and temperature.
 
     Returns time and {node: voltage} for the output and source nodes and the named ones, in lower case.
@@ -254,12 +254,14 @@ def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), 
     loads and pins are those of circuit, added holds lines that join the circuit, such as a converter or trim
     drivers of the caller's, and step is the largest time step. digits, where given, replaces the 12 significant
     digits that the record is written with, for a record whose steps near an edge are finer than those resolve.
+    start, where given, is the file of an earlier record of the same circuit at another source amplitude, whose
+    operating point is this one's, so it is not solved again.
     """
     circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones, input_cm=setup.input_cm, loads=loads,
                            pins=pins)
     if added:
         circuit_text = "\n".join([circuit_text, "", *added])
-    start = nodeset(setup, circuit_text, name, ".ic" if held else ".nodeset")
+    start = start or nodeset(setup, circuit_text, name, ".ic" if held else ".nodeset")
     wanted = list(dict.fromkeys(["outp", "outn", "sourcep", "sourcen", *(node.lower() for node in nodes)]))
     control = [f"save {' '.join(wanted)}", f"tran {step} {stop_text(stop)} 0 {step}",
                *([f"set numdgt={digits}"] if digits else []), f"wrdata {name}.txt {' '.join(f'v({node})' for node in wanted)}"]
@@ -285,7 +287,7 @@ def check_end(time, stop, name):
         raise SimulationError(f"{name} ends at {end}, before {stop:.12g} s")
 
 
-def transient(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, held=False):
+def transient(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, held=False, start=None):
     """Time, differential output and differential source of a transient from the operating point."""
-    time, traces = record(setup, code, tones, stop, name, options, held=held)
+    time, traces = record(setup, code, tones, stop, name, options, held=held, start=start)
     return time, traces["outp"] - traces["outn"], traces["sourcep"] - traces["sourcen"]

@@ -107,7 +107,8 @@ def measure_filter(setup, code):
     # half level
     stop = SETTLING + HALF_PERIODS / FREQUENCY
     tone = [spice.Tone(FREQUENCY, amplitude / 2)]
-    half_time, half_output, _ = spice.transient(setup, code, tone, stop, "half_swing", OPTIONS, held=True)
+    half_time, half_output, _ = spice.transient(setup, code, tone, stop, "half_swing", OPTIONS, held=True,
+                                                start=setup.folder / "full_swing_ic.spice")
     half = measure.spectrum(half_time, half_output, FREQUENCY, SETTLING, HALF_PERIODS)
     floor, (harmonic, largest) = trusted(full, half)
     return Measured(value, full, half, floor, harmonic, largest, time, traces, devices)

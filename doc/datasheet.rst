@@ -596,7 +596,10 @@ Curves
 
 The curves below come from ``make plots``, which runs the named ``signoff sim`` runs on the files as
 committed and draws each figure from their records. Each figure carries the commands that made it in its
-lower margin.
+lower margin. They and the long records of the next section were made for commit 780459d, on the circuits
+and benches that commit 49dc00d still has, before the input column was drawn as mirror images, the model's
+sweep moved to Chebyshev-Lobatto levels and the thd bench's full-level record was cut to two periods.
+``make plots`` has not been run since.
 
 .. image:: response.png
    :width: 70%
