@@ -723,7 +723,7 @@ The model at slow_cold passes -46 dB just below 550 mVpp, as the model bench's f
 OTA's sweep, and the model stops there rather than extrapolate.
 
 The spectrum of the model at tt over 200 periods of a 200 mVpp, 20 Hz output has THD of -63.99 dB, the same
-as over the model bench's 20 periods. Relative to the fundamental its harmonics are:
+as over the 20 periods that the model bench then used. Relative to the fundamental its harmonics are:
 
 .. list-table::
    :header-rows: 1
@@ -780,7 +780,8 @@ makes at the same corner.
   bulk-driven inputs turn into third harmonic, are part of the prediction. The well currents load the
   nodes that drive them.
 * Records are integrated by an implicit Runge-Kutta method (Radau) from the operating point, and THD is
-  taken over whole periods after two periods of settling. The reported THD is over 20 periods.
+  taken over whole periods after two periods of settling. The reported THD is over four periods, since a
+  settled record of the model repeats exactly from period to period.
 
 The model bench prints the model's 40 Hz common-mode ripple of x and y and its harmonics at 80 and 120 Hz
 next to those of the transistor record of the same corner before its THD rows are judged.
