@@ -8,9 +8,9 @@ INPUT_HALF = 0.2
 INPUT_STEP = 0.005
 # The output levels are the Chebyshev-Lobatto points of their range, so that the model's fit of degree 28
 # there can predict any one level from the others (on equally spaced levels the ends are lost to Runge's
-# oscillation), and 49 of them put 26 mV between levels at the centre, where the common-mode loop's current
+# oscillation), and 41 of them put 31 mV between levels at the centre, where the common-mode loop's current
 # bends most.
-OUTPUT_HALVES = -0.2 * numpy.cos(numpy.pi * numpy.arange(49) / 48)
+OUTPUT_HALVES = -0.2 * numpy.cos(numpy.pi * numpy.arange(41) / 40)
 INPUT_COMMON_OFFSETS = (-0.02, 0.0, 0.02)
 OUTPUT_COMMON_OFFSETS = (-0.02, -0.01, 0.0, 0.01, 0.02)
 BIAS_TOLERANCE = 0.1

@@ -757,8 +757,8 @@ makes at the same corner.
 
 * Currents. The OTA, fed by the bias bank and with its common-mode loop closed on its outputs, has all four
   terminals forced. DC sweeps of its differential input, 81 equally spaced levels, run over a grid of its
-  input common mode (3 levels), output difference (49 Chebyshev-Lobatto levels over plus and minus 0.4 V)
-  and output common mode (5 levels), about 60,000 points. Each of its four terminal currents (both outputs
+  input common mode (3 levels), output difference (41 Chebyshev-Lobatto levels over plus and minus 0.4 V)
+  and output common mode (5 levels), about 50,000 points. Each of its four terminal currents (both outputs
   and both wells) is fitted as a sum of products of Chebyshev polynomials in the differential and
   common-mode input and output voltages, of degrees 13, 2, 28 and 4, or 34 in the output difference where
   degree 28 misses.

@@ -309,13 +309,13 @@ sample or seed was removed.
        at the points it was fitted to, which a series of a degree close to the 33 equally spaced levels
        nearly interpolates.
      - risks model_thd
-     - The output difference is swept on 49 Chebyshev-Lobatto levels and fitted at degree 28 (34 on a
+     - The output difference is swept on 41 Chebyshev-Lobatto levels and fitted at degree 28 (34 on a
        retry). Every fit, at every degree, is also judged at each level of the input and output
        difference left out in turn (at most 0.2 pA rms), and refused where the misfit along the output
        difference is concentrated at one level (more than 3 times the median level's). The stepped
        sweep, and the same sweep without its jump, are refused: left out, the levels next to the ends
        of equally spaced levels are lost to the fit's oscillation. On the new levels a jump of 0.5 pA or
-       more is refused, and a quarter of a picoampere passes and moves THD by 0.22 dB (doc/failures.rst).
+       more is refused, and a quarter of a picoampere passes and moves THD by 0.24 dB (doc/failures.rst).
      - ``tests/test_model.py`` on the stepped sweep and on the tt sweep of the new levels with jumps of
        0.25 to 2 pA (``tests/cases``). Row model_thd and the planted pair fault, which a fit that passes
        the same judgement catches through model_thd_level.
@@ -345,8 +345,10 @@ sample or seed was removed.
        three corners against four (the bench's comment gives the differences). The search and the
        response decks no longer solve an operating point that their ac analysis solves again, which
        leaves their outputs unchanged to the byte. The resetting sampler kinds, which carry no row, moved
-       to ``make samplers``. The model's Jacobian is evaluated in one call of the OTA. A longer largest
-       step was tried and refused (doc/failures.rst).
+       to ``make samplers``. The model's Jacobian is evaluated in one call of the OTA, its records span
+       four periods and its full-swing search two, which give the same figures to 1e-4 dB, and the
+       half-level THD record starts from the full-level one's operating point. A longer largest step was
+       tried and refused (doc/failures.rst).
      - The CPU time of each configuration, printed by ``make test`` in every CI log.
    * - 27
      - With no mismatch, the filter with the extracted OTA turned input common mode into differential

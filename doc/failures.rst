@@ -341,14 +341,15 @@ gathers over a band near 0.29 V at tt and in the planted fault's sweeps (up to 1
 at slow_cold), which is the shape of the OTA rather than a step, and off the centre of the common-mode
 ranges the loop carries correction currents of a nanoampere or more whose misfit hides a step.
 
-The output difference is now swept on 49 Chebyshev-Lobatto levels, 26 mV apart at the centre, and fitted at
+The output difference is now swept on 41 Chebyshev-Lobatto levels, 31 mV apart at the centre, and fitted at
 degree 28, with a retry at 34. Each fit is also judged at each level of both differences left out in turn,
 and along the output difference at the centre of the common-mode ranges for a misfit concentrated at one
 level. The drawn OTA and the planted fault then fit at degree 28 at every corner. A jump of 0.5 pA or more is
-refused, and 0.25 pA passes and moves THD at tt by 0.22 dB. The figures of this note come from sweeps of the
-prediction bench (``signoff sim signoff/durabiquad.toml prediction``) on the OTA of commit 49dc00d, at tt on
-the equally spaced levels and at the three corners on the new ones, and from the model's record at the
-model's code on them, run by hand outside CI.
+refused, and 0.25 pA passes and moves THD at tt by 0.24 dB. 49 levels, 26 mV apart at the centre, separated
+a step from the OTA's own shape as well, but their sweeps cost about 20 CPU-seconds more each. The figures of
+this note come from sweeps of the prediction bench (``signoff sim signoff/durabiquad.toml prediction``), on the
+OTA of commit 49dc00d for the equally spaced levels and the first Chebyshev-Lobatto ones, and on the mirrored
+OTA for the 41 levels, and from the model's record at the model's code on them, run by hand outside CI.
 
 A longer time step that slowed the THD records
 ----------------------------------------------

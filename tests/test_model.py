@@ -120,9 +120,9 @@ def lobatto_stepped(path, jump):
 
 
 # A jump between the outputs at the level nearest 0.1 V, on the Chebyshev-Lobatto levels. 2 pA shows at the points
-# fitted. 1 pA, which the fit of degree 24 on equally spaced levels passed, is refused at 6.7 times the median
-# level's held-out misfit, and so is 0.5 pA at 3.6 times. Unrefused, 1 pA would take the model's THD at tt and
-# code 7 from -63.92 to -62.87 dB. A quarter of a picoampere passes, and moves that THD by 0.22 dB.
+# fitted. 1 pA, which the fit of degree 24 on equally spaced levels passed, is refused at 5.8 times the median
+# level's held-out misfit, and so is 0.5 pA at 3.3 times. Unrefused, 1 pA would take the model's THD at tt and
+# code 7 from -63.91 to -62.53 dB. A quarter of a picoampere passes, and moves that THD by 0.24 dB.
 @pytest.mark.parametrize("jump, reason", [(2e-12, "at degrees 13, 2, 28, 4, so the sweep stepped"),
                                           (1e-12, "outp - outn = {level:.4g} V .* so the sweep stepped there"),
                                           (0.5e-12, "outp - outn = {level:.4g} V .* so the sweep stepped there")])

@@ -31,16 +31,14 @@ def stepped(rows, level=STEP_AT, jump=JUMP):
     return rows, nearest
 
 
-# The equally spaced sweep comes from a run of the prediction bench at tt before the output levels became
-# Chebyshev-Lobatto points, the other from one after, thinned to every other input level.
+# The equally spaced sweep comes from a run of the prediction bench at tt on the OTA of commit 49dc00d, the
+# other from a run at tt on the mirrored OTA with the output levels as benches/characterise.py now sets them.
 if __name__ == "__main__":
     equal, lobatto = sys.argv[1:3]
     rows, nearest = stepped(read(equal))
     write("stepped_equal_sweep.txt", rows, [
         "written by tests/cases/stepped_sweeps.py: the tt sweep of one extracted OTA on 33 equally spaced output levels,",
         f"with {JUMP:g} A more in outp_current - outn_current at outp - outn = {nearest:g} V"])
-    rows = read(lobatto)
-    kept = numpy.isin(numpy.round(rows[:, 0] - rows[:, 1], 9), numpy.round(numpy.linspace(-0.4, 0.4, 41), 9))
-    write("lobatto_sweep.txt", rows[kept], [
-        "written by tests/cases/stepped_sweeps.py: the tt sweep of one extracted OTA on 49 Chebyshev-Lobatto output",
-        "levels, every other input level"])
+    write("lobatto_sweep.txt", read(lobatto), [
+        "written by tests/cases/stepped_sweeps.py: the tt sweep of one extracted OTA on 41 Chebyshev-Lobatto output",
+        "levels"])
