@@ -115,7 +115,7 @@ Every figure names its view. Extracted means the filter with the OTA extracted f
 only) as every transconductor, and the bias bank and capacitor arrays as schematics with estimated wire
 loads between the blocks and the input wells' junctions. Model means the Python model of the next section,
 fitted to the extracted OTA of the same corner. Each figure marked CI comes from the whole ``signoff run
-signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit ea7de8c, whose circuits and
+signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit ce772c4, whose circuits and
 benches are those described here, and the bench after it is the one that printed the figure. Every bench
 drives vcm through 1 Mohm.
 
@@ -139,23 +139,23 @@ drives vcm through 1 Mohm.
    * - THD as above, 10 mismatch samples at tt
      - at most -46 dB
      - extracted
-     - -64.5 to -59.0 dB
+     - -64.8 to -57.5 dB
      -
      -
      - CI, thd
    * - THD as above
      - printed
      - model
-     - -63.99 dB
-     - -66.11 dB
-     - -62.46 dB
+     - -63.91 dB
+     - -66.04 dB
+     - -62.40 dB
      - CI, model
    * - Model THD minus transistor THD
      - within 3 dB
      - model, extracted
-     - -0.21 dB
-     - -0.18 dB
-     - 0.00 dB
+     - -0.12 dB
+     - -0.11 dB
+     - 0.07 dB
      - CI, model
    * - Dynamic range, full-swing rms over 1 to 150 Hz noise
      - at least 56 dB, a stretch goal
@@ -167,14 +167,14 @@ drives vcm through 1 Mohm.
    * - Full swing, largest 20 Hz output with THD of -46 dB
      - printed
      - model
-     - 611 mVpp
+     - 610 mVpp
      - 545 mVpp
-     - 697 mVpp
+     - 700 mVpp
      - CI, model
    * - Output noise, 1 to 150 Hz
      - at most 300 uVrms
      - extracted, .noise
-     - 220 uVrms
+     - 219 uVrms
      - 206 uVrms
      - 240 uVrms
      - CI, noise
@@ -188,29 +188,29 @@ drives vcm through 1 Mohm.
    * - -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C
      - 135 to 165 Hz
      - extracted
-     - 150.0 to 152.8 Hz (code 7)
-     - 146.5 to 153.4 Hz (code 6)
-     - 140.4 to 151.6 Hz (code 7)
+     - 149.8 to 152.7 Hz (code 7)
+     - 146.4 to 153.3 Hz (code 6)
+     - 140.2 to 151.5 Hz (code 7)
      - CI, trim
    * - -3 dB frequency at the corner, held code
      - printed
      - model
-     - 151.5 Hz
-     - 146.6 Hz
-     - 142.4 Hz
+     - 151.4 Hz
+     - 146.5 Hz
+     - 142.3 Hz
      - CI, model
    * - 40 Hz common-mode ripple of node x at 200 mVpp
      - printed
      - model, extracted
-     - 0.208, 0.187 mV
+     - 0.207, 0.187 mV
      - 0.206, 0.185 mV
      - 0.167, 0.149 mV
      - CI, model
    * - Model over transistor 40 Hz ripple, nodes x and y
      - within 3 dB (project row)
      - model, extracted
-     - 0.92, 1.14 dB
-     - 0.95, 1.22 dB
+     - 0.91, 1.13 dB
+     - 0.94, 1.21 dB
      - 0.98, 1.68 dB
      - CI, model
    * - Supply current with the bias branch
@@ -223,7 +223,7 @@ drives vcm through 1 Mohm.
    * - Output offset, mean and 3 sigma over 30 seeds
      - within 30 mV
      - schematic of the bias and arrays, extracted OTA
-     - -19.6 to 17.6 mV
+     - -18.5 to 17.6 mV
      -
      -
      - CI, offset
@@ -246,21 +246,21 @@ drives vcm through 1 Mohm.
      - extracted
      - 0.057 dB
      - 0.040 dB
-     - -0.009 dB
+     - -0.010 dB
      - CI, lowpass
    * - Start-up, worst of six starts from a supply ramp or a rail
      - at most 10 ms
      - extracted
-     - 4.41 ms
-     - 4.12 ms
+     - 4.40 ms
+     - 4.11 ms
      - 4.72 ms
      - CI, startup
 
 The offset row is the one the specification states on the schematic. Its 30 seeds run on the same netlist
 as every other bench, in which the OTA is extracted.
 
-The OTA alone, loaded as on node x and on node y, has a common-mode phase margin of 80.6, 81.3 and
-80.1 degrees at tt, slow_cold and fast_hot (``signoff run signoff/ota.toml`` in the same CI run). Its
+The OTA alone, loaded as on node x and on node y, has a common-mode phase margin of 80.6, 81.2 and
+80.0 degrees at tt, slow_cold and fast_hot (``signoff run signoff/ota.toml`` in the same CI run). Its
 layout is clean in the kit's DRC and matches cells/ota.spice in LVS, and the rules bench of the same run
 finds N+ at most 10.95 um from a substrate tie (LU.b, at most 20 um) and at least 0.625 um beside a wide
 Metal1 line and 0.4 um beside a wide Metal5 line, with nothing within 2.4 um of a wide line on Metal2 to
@@ -304,17 +304,17 @@ circuits of commit acef6e1, and those of the kind that keeps its charge from the
      - slow_cold (code 6)
      - fast_hot (code 7)
    * - keeps its charge, 250 S/s
-     - -0.061 dB, -65.6 dB
-     - -0.073 dB, -67.2 dB
+     - -0.061 dB, -65.7 dB
+     - -0.073 dB, -67.3 dB
      - -0.149 dB, -64.1 dB
    * - keeps its charge, 500 S/s
      - 0.044 dB, -64.3 dB
-     - 0.024 dB, -66.2 dB
+     - 0.024 dB, -66.1 dB
      - -0.030 dB, -62.6 dB
    * - keeps its charge, 1000 S/s
-     - 0.059 dB, -64.1 dB
-     - 0.037 dB, -65.9 dB
-     - -0.012 dB, -62.5 dB
+     - 0.058 dB, -64.1 dB
+     - 0.037 dB, -66.0 dB
+     - -0.012 dB, -62.6 dB
    * - resets to vcm, 250 S/s
      - -0.893 dB, -63.4 dB
      - -0.864 dB, -65.6 dB
@@ -482,21 +482,21 @@ range at every corner, with the code held from the search at the nominal input.
    * - THD, 200 mVpp at 20 Hz
      - at most -46 dB
      - 0.45 V
-     - -63.7 dB
+     - -63.8 dB
      - -65.9 dB
      - -62.4 dB
    * - THD, 200 mVpp at 20 Hz
      - at most -46 dB
      - 0.55 V
      - -63.8 dB
-     - -66.0 dB
+     - -65.9 dB
      - -62.5 dB
    * - Largest source over its well
      - at most 150 mV
      - 0.45 V
      - 44.4 mV
      - 129.6 mV
-     - -65.1 mV
+     - -65.0 mV
    * - Largest source over its well
      - at most 150 mV
      - 0.55 V
@@ -506,9 +506,9 @@ range at every corner, with the code held from the search at the nominal input.
    * - -3 dB frequency, held code
      - 135 to 165 Hz
      - 0.45 and 0.55 V
-     - 151.3 Hz
-     - 146.5 Hz
-     - 141.0 Hz
+     - 151.1 Hz
+     - 146.4 Hz
+     - 140.9 Hz
 
 The cut-off does not move with the input common mode, since only ota_in sees it and its transconductance
 sets the passband gain, not the poles. The low end is the tighter one: at slow_cold a source of ota_in sits

@@ -49,55 +49,56 @@ Every figure below names its view. Extracted means the whole filter with the OTA
 estimated wire loads between the blocks and the input wells' junctions. Model means the Python model in
 `model/`, fitted at each corner to sweeps, AC and .noise runs of one extracted OTA that the model bench makes
 at that corner. Each figure comes from the whole `signoff run signoff/durabiquad.toml` that `.ci/run` made on
-a fresh clone of commit ea7de8c (below), printed by the bench in the last column. Every bench drives vcm
+a fresh clone of commit ce772c4 (below), printed by the bench in the last column. Every bench drives vcm
 through 1 Mohm. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the curves, the interfaces and
 the model's long records.
 
 | Figure | Specification | View | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
 | THD, 200 mVpp differential at 20 Hz | at most -46 dB (-55 dB at tt as a stretch goal) | extracted | -63.8 dB | -65.9 dB | -62.5 dB | thd |
-| THD, 10 mismatch samples at tt | at most -46 dB | extracted | -64.5 to -59.0 dB | | | thd |
-| THD as above | printed | model | -63.99 dB | -66.11 dB | -62.46 dB | model |
-| Model THD minus transistor THD | within 3 dB | model, extracted | -0.21 dB | -0.18 dB | 0.00 dB | model |
+| THD, 10 mismatch samples at tt | at most -46 dB | extracted | -64.8 to -57.5 dB | | | thd |
+| THD as above | printed | model | -63.91 dB | -66.04 dB | -62.40 dB | model |
+| Model THD minus transistor THD | within 3 dB | model, extracted | -0.12 dB | -0.11 dB | 0.07 dB | model |
 | Dynamic range, full-swing rms over 1 to 150 Hz noise | at least 56 dB (stretch) | model | 59.8 dB | 59.4 dB | 60.2 dB | model |
-| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 611 mVpp | 545 mVpp | 697 mVpp | model |
-| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | extracted | 150.0 to 152.8 Hz (code 7) | 146.5 to 153.4 Hz (code 6) | 140.4 to 151.6 Hz (code 7) | trim |
-| Output noise, 1 to 150 Hz | at most 300 uVrms | extracted, .noise | 220 uVrms | 206 uVrms | 240 uVrms | noise |
+| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 610 mVpp | 545 mVpp | 700 mVpp | model |
+| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | extracted | 149.8 to 152.7 Hz (code 7) | 146.4 to 153.3 Hz (code 6) | 140.2 to 151.5 Hz (code 7) | trim |
+| Output noise, 1 to 150 Hz | at most 300 uVrms | extracted, .noise | 219 uVrms | 206 uVrms | 240 uVrms | noise |
 | Supply current with the bias branch | at most 1.5 uA at tt | extracted | 0.219 uA | | | idd |
-| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | schematic arrays, extracted OTA | -19.6 to 17.6 mV | | | offset |
+| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | schematic arrays, extracted OTA | -18.5 to 17.6 mV | | | offset |
 | Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | extracted | 78.4 deg | 79.2 deg | 77.9 deg | cmloop |
 | 1.5 kHz attenuation against 20 Hz | at least 34 dB | extracted | 59.5 dB | 59.7 dB | 60.3 dB | lowpass |
-| Passband gain at 20 Hz | within 0.5 dB | extracted | 0.057 dB | 0.040 dB | -0.009 dB | lowpass |
-| Start-up, worst of six starts from a supply ramp or a rail | at most 10 ms | extracted | 4.41 ms | 4.12 ms | 4.72 ms | startup |
-| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | extracted | 0.63 mV | 0.49 mV | 1.13 mV | startup |
+| Passband gain at 20 Hz | within 0.5 dB | extracted | 0.057 dB | 0.040 dB | -0.010 dB | lowpass |
+| Start-up, worst of six starts from a supply ramp or a rail | at most 10 ms | extracted | 4.40 ms | 4.11 ms | 4.72 ms | startup |
+| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | extracted | 0.63 mV | 0.49 mV | 1.12 mV | startup |
 | Common mode of x and y under the full signal (project row) | at most 25 mV | extracted | 1.00 mV | 0.86 mV | 1.30 mV | thd |
 | 40 Hz common-mode ripple of node x | printed | extracted | 0.19 mV | 0.18 mV | 0.15 mV | thd |
 | 40 Hz common-mode ripple of node x | printed | model | 0.21 mV | 0.21 mV | 0.17 mV | model |
-| Model ripple over transistor ripple, 40 Hz, nodes x and y (project row) | within 3 dB | model, extracted | 0.92, 1.14 dB | 0.95, 1.22 dB | 0.98, 1.68 dB | model |
+| Model ripple over transistor ripple, 40 Hz, nodes x and y (project row) | within 3 dB | model, extracted | 0.91, 1.13 dB | 0.94, 1.21 dB | 0.98, 1.68 dB | model |
 | Least VDS over 4 kT/q of the devices meant to be saturated (project row) | at least 1 | extracted | 1.33 | 1.21 | 1.24 | thd |
 | Largest voltage from a bulk-driven source to its well (project row) | at most 150 mV | extracted | 3.4 mV | 88.7 mV | -106.1 mV | thd |
-| Model THD at 200 mVpp with the model's own code (project row) | at most -46 dB | model | -63.99 dB (code 7) | -66.46 dB (code 5) | -62.80 dB (code 6) | prediction |
-| Solver floor under the harmonics | printed | extracted | 5.0 uV | 5.8 uV | 6.3 uV | thd |
+| Model THD at 200 mVpp with the model's own code (project row) | at most -46 dB | model | -63.91 dB (code 7) | -66.38 dB (code 5) | -62.74 dB (code 6) | prediction |
+| Solver floor under the harmonics | printed | extracted | 5.0 uV | 5.8 uV | 5.0 uV | thd |
 
 The filter at its pins, project rows of the same run:
 
 | Figure | Limit | View | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 20 Hz held by a sampler that keeps its charge, 250, 500 and 1000 S/s | within 0.5 dB | extracted | -0.061 to 0.059 dB | -0.073 to 0.037 dB | -0.149 to -0.012 dB | sampler |
-| THD at 200 mVpp of the held sequence, as above | at most -46 dB | extracted | -65.6 to -64.1 dB | -67.2 to -65.9 dB | -64.1 to -62.5 dB | sampler |
+| Gain at 20 Hz held by a sampler that keeps its charge, 250, 500 and 1000 S/s | within 0.5 dB | extracted | -0.061 to 0.058 dB | -0.073 to 0.037 dB | -0.149 to -0.012 dB | sampler |
+| THD at 200 mVpp of the held sequence, as above | at most -46 dB | extracted | -65.7 to -64.1 dB | -67.3 to -66.0 dB | -64.1 to -62.6 dB | sampler |
 | Common-mode loop phase margin of node y with the converter disconnected, codes 0 and 15 | at least 55 deg | extracted | 70.6 deg | 72.1 deg | 69.6 deg | cmloop |
-| Current out of the vcm pin, codes 0 and 15 | within 1 nA | extracted | -0.0002 to 0.038 nA | -0.0001 to 0.001 nA | 0.004 to 0.482 nA | reference |
+| Current out of the vcm pin, codes 0 and 15 | within 1 nA | extracted | -0.0002 to 0.0378 nA | -0.0001 to 0.0014 nA | 0.0040 to 0.4822 nA | reference |
 | Supply current after power-up with the four trim pins open | at most 1.5 uA | extracted | 0.219 uA | 0.200 uA | 0.248 uA | powerup |
 | Highest open trim pin after power-up (the code reads 0) | at most 100 mV | extracted | 0.007 mV | 0.001 mV | 0.053 mV | powerup |
-| THD, input common mode at 0.45 and 0.55 V | at most -46 dB | extracted | -63.7, -63.8 dB | -65.9, -66.0 dB | -62.4, -62.5 dB | thd |
-| Largest source over its well, input common mode at 0.45 and 0.55 V | at most 150 mV | extracted | 44.4, 3.2 mV | 129.6, 88.7 mV | -65.1, -106.3 mV | thd |
-| -3 dB frequency, held code, input common mode at 0.45 and 0.55 V | 135 to 165 Hz | extracted | 151.3 Hz | 146.5 Hz | 141.0 Hz | trim |
+| THD, input common mode at 0.45 and 0.55 V | at most -46 dB | extracted | -63.8, -63.8 dB | -65.9, -65.9 dB | -62.4, -62.5 dB | thd |
+| Largest source over its well, input common mode at 0.45 and 0.55 V | at most 150 mV | extracted | 44.4, 3.2 mV | 129.6, 88.7 mV | -65.0, -106.3 mV | thd |
+| -3 dB frequency, held code, input common mode at 0.45 and 0.55 V | 135 to 165 Hz | extracted | 151.1 Hz | 146.4 Hz | 140.9 Hz | trim |
+| Rejection of 60 Hz input common mode, no mismatch, codes 0 and 15 | at least 90 dB | extracted | 106.3, 106.4 dB | 106.0, 106.3 dB | 109.7, 110.0 dB | cm_rejection |
 
 The OTA on its own, and its layout, from `signoff run signoff/ota.toml` and the rules bench in the same CI run:
 
 | Figure | Specification | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Common-mode loop phase margin, one OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | extracted | 80.6 deg | 81.3 deg | 80.1 deg |
+| Common-mode loop phase margin, one OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | extracted | 80.6 deg | 81.2 deg | 80.0 deg |
 | DRC of the kit's deck, LVS against cells/ota.spice | zero errors, match | layout | met | | |
 | Farthest N+ from a substrate tie (LU.b, project row) | at most 20 um | layout | 10.95 um | | |
 | Least space beside a wide line (project rows) | 0.22 um on Metal1, 0.24 um on Metal2 to Metal5 | layout | 0.625 um on Metal1, 0.4 um on Metal5, none within 2.4 um on Metal2 to Metal4 | | |
@@ -106,15 +107,18 @@ The common-mode loop's pairs sit at balance: the vcm halves carry 0.494 to 0.497
 every crossing of the specification's ranges, against the 0.475 to 0.525 that the plan allows, and every
 block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
 
-A whole run of `.ci/run` on a fresh clone of commit ea7de8c, with an empty HOME, draws the OTA, runs `make`
-and then the 157 unit tests and both sign-off configurations. It took 23.5 minutes on 8 cores and
-126.3 CPU-minutes (user plus system time) and gave every figure in the tables above. Both configurations
-ended in SIGNOFF PASS. The three planted faults were caught: the large and small devices of one input pair
-exchanged in schematic and layout raise the model's THD at 200 mVpp to -25.1 to -26.7 dB, the common-mode inputs
-exchanged give cm_pm_ota a phase margin near -90 degrees, and the merged input wells fail LVS.
+A whole run of `.ci/run` on a fresh clone of commit ce772c4, with an empty HOME, draws the OTA, runs `make`
+and then the 189 unit tests and both sign-off configurations. It took 11.7 minutes on 8 cores and
+69.9 CPU-minutes (user plus system time) and gave every figure in the tables above. Both configurations
+ended in SIGNOFF PASS. `signoff run signoff/durabiquad.toml` took 67.8 CPU-minutes and `signoff run
+signoff/ota.toml` 1.1, against 105.1 and 1.3 for commit 49dc00d on the same machine. The three planted faults
+were caught: the large and small devices of one input pair exchanged in schematic and layout raise the
+model's THD at 200 mVpp to -25.1 to -26.7 dB, the common-mode inputs exchanged give cm_pm_ota phase margins
+of -85.7 to -99.8 degrees, and the merged input wells fail LVS.
 
 Every binding row of the specification is met, on the extracted OTA where the specification asks for it,
-and so are both stretch goals and every project row. `signoff/pending`, the list of open items, is empty.
+and so are both stretch goals and every project row. `signoff/pending`, the list of open items, holds only
+durabiquad4, the fourth-order version that the specification names as later work, which is not built yet.
 
 ## Area
 
