@@ -226,6 +226,11 @@ def read_response(path):
     return frequency, output / source
 
 
+def start_file(setup, name, card=".nodeset"):
+    """The file that nodeset writes for the run name."""
+    return setup.folder / f"{name}_{card.lstrip('.')}.spice"
+
+
 def nodeset(setup, circuit_text, name, card=".nodeset"):
     """A file of .nodeset (or .ic) lines with every node voltage of the operating point, solved at the default
     tolerances.
@@ -238,7 +243,7 @@ def nodeset(setup, circuit_text, name, card=".nodeset"):
     voltages = [(node, value) for node, value in NODE_VOLTAGE.findall(log) if not node.startswith("n.")]
     if not any(node == "outp" for node, _ in voltages):
         raise SimulationError(f"the operating point printed no voltage at outp; see {name}_op.log")
-    path = setup.folder / f"{name}_{card.lstrip('.')}.spice"
+    path = start_file(setup, name, card)
     path.write_text("".join(f"{card} v({node})={value}\n" for node, value in voltages))
     return path
 

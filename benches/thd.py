@@ -108,7 +108,7 @@ def measure_filter(setup, code):
     stop = SETTLING + HALF_PERIODS / FREQUENCY
     tone = [spice.Tone(FREQUENCY, amplitude / 2)]
     half_time, half_output, _ = spice.transient(setup, code, tone, stop, "half_swing", OPTIONS, held=True,
-                                                start=setup.folder / "full_swing_ic.spice")
+                                                start=spice.start_file(setup, "full_swing", ".ic"))
     half = measure.spectrum(half_time, half_output, FREQUENCY, SETTLING, HALF_PERIODS)
     floor, (harmonic, largest) = trusted(full, half)
     return Measured(value, full, half, floor, harmonic, largest, time, traces, devices)
