@@ -115,7 +115,7 @@ Every figure names its view. Extracted means the filter with the OTA extracted f
 only) as every transconductor, and the bias bank and capacitor arrays as schematics with estimated wire
 loads between the blocks and the input wells' junctions. Model means the Python model of the next section,
 fitted to the extracted OTA of the same corner. Each figure marked CI comes from the whole ``signoff run
-signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit ce772c4, whose circuits and
+signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit bdd6140, whose circuits and
 benches are those described here, and the bench after it is the one that printed the figure. Every bench
 drives vcm through 1 Mohm.
 

@@ -49,7 +49,7 @@ Every figure below names its view. Extracted means the whole filter with the OTA
 estimated wire loads between the blocks and the input wells' junctions. Model means the Python model in
 `model/`, fitted at each corner to sweeps, AC and .noise runs of one extracted OTA that the model bench makes
 at that corner. Each figure comes from the whole `signoff run signoff/durabiquad.toml` that `.ci/run` made on
-a fresh clone of commit ce772c4 (below), printed by the bench in the last column. Every bench drives vcm
+a fresh clone of commit bdd6140 (below), printed by the bench in the last column. Every bench drives vcm
 through 1 Mohm. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the curves, the interfaces and
 the model's long records.
 
@@ -107,10 +107,10 @@ The common-mode loop's pairs sit at balance: the vcm halves carry 0.494 to 0.497
 every crossing of the specification's ranges, against the 0.475 to 0.525 that the plan allows, and every
 block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
 
-A whole run of `.ci/run` on a fresh clone of commit ce772c4, with an empty HOME, draws the OTA, runs `make`
-and then the 189 unit tests and both sign-off configurations. It took 11.7 minutes on 8 cores and
-69.9 CPU-minutes (user plus system time) and gave every figure in the tables above. Both configurations
-ended in SIGNOFF PASS. `signoff run signoff/durabiquad.toml` took 67.8 CPU-minutes and `signoff run
+A whole run of `.ci/run` on a fresh clone of commit bdd6140, with an empty HOME, draws the OTA, runs `make`
+and then the 189 unit tests and both sign-off configurations. It took 12.1 minutes on 8 cores and
+72.7 CPU-minutes (user plus system time) and gave every figure in the tables above. Both configurations
+ended in SIGNOFF PASS. `signoff run signoff/durabiquad.toml` took 70.6 CPU-minutes and `signoff run
 signoff/ota.toml` 1.1, against 105.1 and 1.3 for commit 49dc00d on the same machine. The three planted faults
 were caught: the large and small devices of one input pair exchanged in schematic and layout raise the
 model's THD at 200 mVpp to -25.1 to -26.7 dB, the common-mode inputs exchanged give cm_pm_ota phase margins
