@@ -27,12 +27,17 @@ test: packages layout
 		$(TIME) -f "cpu time of $$configuration: %U s user, %S s system, %e s wall" signoff run $$configuration || exit 1; \
 	done
 
-# drawn OTA, with the layers that Magic leaves out of rhigh
+# drawn blocks, leaves first since the top reads their GDS, with the layers that Magic leaves out of rhigh
+BLOCKS := ota
 .PHONY: layout rules
 layout:
-	@mkdir -p build/layout && rm -f build/layout/ota.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/magic.log 2>&1; \
-		test -f build/layout/ota.gds || (grep -i error build/layout/magic.log; exit 1)
+	@mkdir -p build/layout
+	@for block in $(BLOCKS); do \
+		rm -f build/layout/$$block.gds; \
+		echo "magic layout/$$block.tcl"; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null >build/layout/$$block.log 2>&1; \
+		test -f build/layout/$$block.gds || { grep -i error build/layout/$$block.log; exit 1; }; \
+	done
 	$(LAYOUT_PYTHON) layout/rhigh_layers.py build/layout/ota.gds
 
 # the sampler kinds that return their plates, which carry no row, at the three corners, outside CI

@@ -138,17 +138,14 @@ def wide_space(layout, cell, layer, name, width, run, space):
     return nearest.distance() * dbu, f"The smallest lies near ({where.x * dbu:.3f}, {where.y * dbu:.3f}) um."
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Latch-up tie distance and wide-line spaces of a GDS, judged.")
-    parser.add_argument("gds", nargs="?", default="build/layout/ota.gds")
-    parser.add_argument("--cell", default="ota", help="top cell")
-    arguments = parser.parse_args()
-    layout, cell = read(arguments.gds, arguments.cell)
+def judge(path, cell_name):
+    """Measures one GDS and returns its report lines and the rules that it missed."""
+    layout, cell = read(path, cell_name)
 
     # Everything is measured before anything is printed, so that a crash leaves no figures. A rule with
     # nothing to measure (no wide line on its layer) does not apply and prints n/a with the reason. N+
     # with no tie at all is a miss.
-    lines, missed, counts = [], [], {"met": 0, "missed": 0, "not applicable": 0}
+    lines, missed, counts = [f"# {path}, top cell {cell_name}"], [], {"met": 0, "missed": 0, "not applicable": 0}
     distance, note = tie_distance(layout, cell)
     lines.append(f"# lub, at most {TIE_DISTANCE:g} um from a tie. {note}")
     if distance is None and note.startswith("no N+"):
@@ -174,9 +171,24 @@ def main():
                 counts["met"] += 1
     counts["missed"] = len(missed)
     lines.append("# " + ", ".join(f"{count} {word}" for word, count in counts.items()))
-    print("\n".join(lines))
+    return lines, [f"{rule} missed in {path}" for rule in missed]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Latch-up tie distance and wide-line spaces of GDS files, judged.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--cell", nargs="+", help="top cell of each GDS, in the same order; by default the file's name")
+    arguments = parser.parse_args()
+    cells = arguments.cell or [Path(path).stem for path in arguments.gds]
+    if len(cells) != len(arguments.gds):
+        raise RuleError(f"{len(arguments.gds)} GDS files but {len(cells)} top cells")
+
+    # Every file is measured before anything is printed, for the same reason.
+    reports = [judge(path, cell) for path, cell in zip(arguments.gds, cells)]
+    print("\n".join(line for lines, _ in reports for line in lines))
+    missed = [rule for _, rules in reports for rule in rules]
     if missed:
-        print(f"rules: {', '.join(missed)} missed", file=sys.stderr)
+        print(f"rules: {'; '.join(missed)}", file=sys.stderr)
         sys.exit(1)
 
 

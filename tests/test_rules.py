@@ -46,6 +46,7 @@ def write(path, boxes, cell="ota"):
 
 
 def run(path, *options):
+    options = options or ("--cell", "ota")
     return subprocess.run([PYTHON, str(SCRIPT), str(path), *options], capture_output=True, text=True, timeout=120, cwd=ROOT)
 
 
@@ -199,3 +200,20 @@ def test_a_gds_without_the_top_cell_fails(tmp_path):
     done = run(path)
     assert done.returncode != 0
     assert "no top cell ota" in done.stderr
+
+
+def test_each_of_several_files_is_judged(tmp_path):
+    near = write(tmp_path / "near.gds", tie(0, 0) + nplus(1, 0, 5), cell="near")
+    far = write(tmp_path / "far.gds", tie(0, 0) + nplus(1, 0, 25), cell="far")
+    done = subprocess.run([PYTHON, str(SCRIPT), str(near), str(far)], capture_output=True, text=True, timeout=120, cwd=ROOT)
+    assert done.returncode == 1
+    assert f"lub missed in {far}" in done.stderr and str(near) not in done.stderr
+    assert len([line for line in done.stdout.splitlines() if line.startswith("lub_um =")]) == 2
+
+
+def test_a_file_whose_top_cell_is_not_its_name_fails(tmp_path):
+    path = write(tmp_path / "named.gds", tie(0, 0) + nplus(1, 0, 5), cell="other")
+    done = subprocess.run([PYTHON, str(SCRIPT), str(path)], capture_output=True, text=True, timeout=120, cwd=ROOT)
+    assert done.returncode != 0
+    assert "no top cell named (top cells: other)" in done.stderr
+    assert "=" not in done.stdout
