@@ -1,5 +1,6 @@
 durabiquad rejection of input common mode at 60 Hz, codes 0 and 15
 .include cells/durabiquad.spice
+.include cells/loads.spice
 
 * Codes 0 and 15 bracket every code that the trim search holds, and the code sets the capacitance
 * on both nodes that the common mode sees.
@@ -14,7 +15,7 @@ vinputp common_p 0 dc {vcm} ac 1
 vinputn common_n 0 dc {vcm} ac 1
 
 * code 0
-xfilter0 inp0 inn0 outp0 outn0 vcm0 ibias0 low low low low vdd 0 durabiquad
+xfilter0 inp0 inn0 outp0 outn0 vcm0 ibias0 low low low low vdd 0 durabiquad_loaded
 rreference0 reference vcm0 1meg
 rinputp0 common_p inp0 10k
 rinputn0 common_n inn0 10k
@@ -23,7 +24,7 @@ cloadp0 outp0 0 2p
 cloadn0 outn0 0 2p
 
 * code 15
-xfilter15 inp15 inn15 outp15 outn15 vcm15 ibias15 high high high high vdd 0 durabiquad
+xfilter15 inp15 inn15 outp15 outn15 vcm15 ibias15 high high high high vdd 0 durabiquad_loaded
 rreference15 reference vcm15 1meg
 rinputp15 common_p inp15 10k
 rinputn15 common_n inn15 10k

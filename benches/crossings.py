@@ -98,8 +98,8 @@ def deck_bench(setup, deck, post):
     """A plain deck of the project, run as signoff runs it: the header and the cells first, parameters set."""
     body = (setup.root / deck).read_text().splitlines()[1:]
     body = [line for line in body if not re.match(r"\.include\s+cells/", line, re.IGNORECASE)]
-    text = "\n".join([f"* {deck} at {setup}", f'.include "{setup.header}"', f'.include "{setup.netlist}"',
-                      f'.include "{setup.filter}"', *body, ""])
+    text = "\n".join([f"* {deck} at {setup}", f'.include "{setup.header}"', *(f'.include "{path}"' for path in setup.cells),
+                      *body, ""])
     name = Path(deck).stem
     spice.run(setup.folder, name, text, setup.temperature, [f"{name}.txt"])
     done = subprocess.run([sys.executable, "-m", post], cwd=setup.root, env=os.environ | {"SIGNOFF_DIR": str(setup.folder)},

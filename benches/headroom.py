@@ -127,9 +127,9 @@ def devices(netlists, top_text, cells):
     return found
 
 
-def cell_devices(root, circuit_text, cells=("ota", "bias"), top="durabiquad"):
+def cell_devices(root, circuit_text, cells=("ota", "bias"), levels=("durabiquad", "loads")):
     """devices() of the filter's schematic cells as the bench instantiates them, read from the project's files."""
-    paths = [Path(root) / "cells" / f"{name}.spice" for name in (top, *cells)]
+    paths = [Path(root) / "cells" / f"{name}.spice" for name in (*levels, *cells)]
     for path in paths:
         if not path.is_file():
             raise measure.MeasurementError(f"{path} is missing")

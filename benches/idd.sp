@@ -1,7 +1,8 @@
 durabiquad supply current at code 8
 .include cells/durabiquad.spice
+.include cells/loads.spice
 
-xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad
+xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad_loaded
 
 * supplies and references
 vsupply vdd 0 {vdd}

@@ -34,11 +34,12 @@ def fitted_ota(setup):
 def built_filter(setup, ota, code):
     """The model filter with the capacitance of the trim code, read from the netlist at the run's capacitor corner."""
     density = area_density(setup.header)
-    wires = wire_capacitance(setup.filter, setup.vcm)
+    wires = wire_capacitance(setup.loads, setup.vcm)
     load = number(spice.LOAD_CAPACITANCE)
     grounded_x, floating_x = node_capacitance(setup.netlist, "cap_x", code, density, setup.temperature)
     grounded_y, floating_y = node_capacitance(setup.netlist, "cap_y", code, density, setup.temperature)
-    nodes = Nodes(grounded_x + wires["xp"], floating_x, grounded_y + wires["outp"] + load, floating_y)
+    nodes = Nodes(grounded_x + wires["xp"], floating_x + wires.get(("xn", "xp"), 0.0),
+                  grounded_y + wires["outp"] + load, floating_y + wires.get(("outn", "outp"), 0.0))
     return Filter(ota, nodes, setup.vcm, setup.temperature, number(spice.INPUT_RESISTANCE))
 
 

@@ -17,7 +17,7 @@ def circuit(setup):
     """The filter powered from a ramp with its trim pins open, driven and loaded as in the other benches."""
     current = spice.bias_current(setup.temperature)
     lines = [
-        "xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad",
+        f"xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 {spice.LOADED}",
         "",
         f"vsupply vdd 0 pwl(0 0 {RAMP:g} {setup.supply:.6g})",
         f"vreference reference 0 {setup.vcm:.6g}",

@@ -1,5 +1,6 @@
 durabiquad current of the vcm pin at codes 0 and 15
 .include cells/durabiquad.spice
+.include cells/loads.spice
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vcm}
@@ -7,7 +8,7 @@ bbias0 vdd ibias0 i=10n*(temper+273.15)/300.15
 bbias15 vdd ibias15 i=10n*(temper+273.15)/300.15
 
 * code 0
-xfilter0 inp0 inn0 outp0 outn0 vcm0 ibias0 low low low low vdd 0 durabiquad
+xfilter0 inp0 inn0 outp0 outn0 vcm0 ibias0 low low low low vdd 0 durabiquad_loaded
 rreference0 reference pin0 1meg
 vpin0 pin0 vcm0 0
 rinputp0 reference inp0 10k
@@ -17,7 +18,7 @@ cloadp0 outp0 0 2p
 cloadn0 outn0 0 2p
 
 * code 15
-xfilter15 inp15 inn15 outp15 outn15 vcm15 ibias15 high high high high vdd 0 durabiquad
+xfilter15 inp15 inn15 outp15 outn15 vcm15 ibias15 high high high high vdd 0 durabiquad_loaded
 rreference15 reference pin15 1meg
 vpin15 pin15 vcm15 0
 rinputp15 reference inp15 10k

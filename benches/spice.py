@@ -15,6 +15,8 @@ BIAS_CURRENT = 10e-9
 BIAS_KELVIN = 300.15
 MAX_STEP = "25u"
 TRANSIENT_OPTIONS = "reltol=1e-5 abstol=1e-14 vntol=1e-9 chgtol=1e-18 method=gear"
+LOADED = "durabiquad_loaded"
+WELL_NETS = ("inp", "inn", "outp", "outn", "xp", "xn", "vss")
 
 ERRORS = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -47,6 +49,7 @@ class Setup:
     folder: Path
     root: Path
     input_cm: float = None  # common mode of the input sources, vcm where the run sets none
+    top: str = LOADED  # the filter's cell: the benches' view of the schematic top, or an extracted top in the netlist
 
     @property
     def input_level(self):
@@ -56,12 +59,23 @@ class Setup:
     def filter(self):
         return self.root / "cells" / "durabiquad.spice"
 
+    @property
+    def loads(self):
+        return self.root / "cells" / "loads.spice"
+
+    @property
+    def cells(self):
+        """The files that a deck includes after the header: the leaves, then the levels above them."""
+        if self.top == LOADED:
+            return [self.netlist, self.filter, self.loads]
+        return [self.folder / f"{self.top}_wells.spice", self.loads]
+
     def __str__(self):
         sample = f", sample {self.seed}" if self.seed else ""
         return f"corner {self.corner}{sample}"
 
 
-def setup(environment=None):
+def setup(environment=None, top=LOADED):
     environment = os.environ if environment is None else environment
     needed = ["CORNER", "PROCESS", "VDD", "TEMP", "VCM", "HEADER", "NETLIST", "DIR"]
     if missing := [f"SIGNOFF_{name}" for name in needed if not environment.get(f"SIGNOFF_{name}")]:
@@ -84,13 +98,39 @@ def setup(environment=None):
         folder=Path(environment["SIGNOFF_DIR"]).resolve(),
         root=Path.cwd(),
         input_cm=input_cm,
+        top=top,
     )
-    for path in (found.header, found.netlist, found.filter):
+    for path in (found.header, found.netlist, found.filter, found.loads):
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
     if not found.folder.is_dir():
         raise SimulationError(f"the run folder {found.folder} is missing")
+    if top != LOADED:
+        add_wells(found.netlist, top, found.cells[0])
     return found
+
+
+def add_wells(netlist, top, path):
+    """Write netlist to path with the input wells' junctions added inside the extracted top.
+
+    Extraction leaves out the n-well junctions, and two of the wells lie on node x, which is no pin, so the
+    wells subcircuit goes inside the top on the nets that LVS gave the schematic's names.
+    """
+    lines, inside, body = Path(netlist).read_text().splitlines(), False, []
+    for number, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", top]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            nets = {word for words in body for word in words[1:]}
+            if missing := [net for net in WELL_NETS if net not in nets]:
+                raise SimulationError(f"the extracted {top} has no net {' '.join(missing)} for the input wells")
+            lines.insert(number, f"xwells {' '.join(WELL_NETS)} wells")
+            Path(path).write_text("\n".join(lines) + "\n")
+            return path
+        elif inside:
+            body.append(words)
+    raise SimulationError(f"{netlist} holds no whole subcircuit {top}")
 
 
 def bias_current(temperature):
@@ -104,7 +144,7 @@ class Tone:
     amplitude: float  # differential peak, at the source side of the input resistors
 
 
-def circuit(vcm, code, supply, temperature, tones=(), switched=False, input_cm=None, loads=True, pins=True):
+def circuit(vcm, code, supply, temperature, tones=(), switched=False, input_cm=None, loads=True, pins=True, top=LOADED):
     """The filter with its sources and loads. The differential AC input is 1 V, split in antiphase.
 
     With switched, each trim pin is driven through its resistor by a source vtrimN, so that a search can alter the code.
@@ -115,7 +155,7 @@ def circuit(vcm, code, supply, temperature, tones=(), switched=False, input_cm=N
     if not 0 <= code <= 15 or int(code) != code:
         raise SimulationError(f"trim code {code} is not one of 0 to 15")
     lines = [
-        "xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad",
+        f"xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 {top}",
         "",
         f"vsupply vdd 0 {supply:.6g}",
         f"vreference reference 0 {vcm:.6g}",
@@ -153,8 +193,7 @@ def deck(setup, title, circuit_text, temperature, control, options="", extra=())
     lines = [
         f"* {title}",
         f'.include "{setup.header}"',
-        f'.include "{setup.netlist}"',
-        f'.include "{setup.filter}"',
+        *(f'.include "{path}"' for path in setup.cells),
         *(f'.include "{path}"' for path in extra),
         f".temp {temperature:g}",
     ]
@@ -210,7 +249,7 @@ def ac_response(setup, code, supply, temperature, name):
     """Differential response of the filter, outp - outn over the differential source, from 1 Hz to 10 kHz."""
     control = ["save outp outn sourcep sourcen", "ac dec 50 1 10k", f"wrdata {name}.txt v(outp) v(outn) v(sourcep) v(sourcen)"]
     text = deck(setup, f"ac response of {setup} at code {code}, {supply:g} V, {temperature:g} C",
-                circuit(setup.vcm, code, supply, temperature, input_cm=setup.input_cm), temperature, control)
+                circuit(setup.vcm, code, supply, temperature, input_cm=setup.input_cm, top=setup.top), temperature, control)
     run(setup.folder, name, text, temperature, [f"{name}.txt"])
     return read_response(setup.folder / f"{name}.txt")
 
@@ -263,7 +302,7 @@ def record(setup, code, tones, stop, name, options=TRANSIENT_OPTIONS, nodes=(), 
     operating point is this one's, so it is not solved again.
     """
     circuit_text = circuit(setup.vcm, code, setup.supply, setup.temperature, tones, input_cm=setup.input_cm, loads=loads,
-                           pins=pins)
+                           pins=pins, top=setup.top)
     if added:
         circuit_text = "\n".join([circuit_text, "", *added])
     start = start or nodeset(setup, circuit_text, name, ".ic" if held else ".nodeset")

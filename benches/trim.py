@@ -1,3 +1,4 @@
+import argparse
 import math
 import sys
 
@@ -82,7 +83,7 @@ def searched(setup, name="search"):
     """{code: -3 dB frequency} of the codes that the search in one deck ran, at 1.0 V and 27 C."""
     for old in setup.folder.glob(f"{name}_code*.txt"):
         old.unlink()
-    circuit_text = spice.circuit(setup.vcm, 0, SEARCH_SUPPLY, SEARCH_TEMPERATURE, switched=True)
+    circuit_text = spice.circuit(setup.vcm, 0, SEARCH_SUPPLY, SEARCH_TEMPERATURE, switched=True, top=setup.top)
     text = spice.deck(setup, f"trim search of {setup} at {SEARCH_SUPPLY:g} V, {SEARCH_TEMPERATURE:g} C", circuit_text,
                       SEARCH_TEMPERATURE, search_control(SEARCH_SUPPLY, name=name))
     spice.run(setup.folder, name, text, SEARCH_TEMPERATURE, [])
@@ -120,8 +121,11 @@ def choose_code(setup):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Trim search at 1.0 V and 27 C, then the response at the held code.")
+    parser.add_argument("--top", default=spice.LOADED, help="the filter's cell, an extracted top where the netlist holds one")
+    arguments = parser.parse_args()
     try:
-        setup = spice.setup()
+        setup = spice.setup(top=arguments.top)
         code = choose_code(setup)
         frequency, response = spice.ac_response(setup, code, setup.supply, setup.temperature, "held_code")
         value = measure.f3db(frequency, response)

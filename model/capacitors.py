@@ -157,19 +157,20 @@ def well(words, voltage):
     return nodes[0], well_junction(width, length, number(parameters.get("mf", "1")), voltage)
 
 
-def wire_capacitance(filter_netlist, voltage=NODE_VOLTAGE):
-    """{node: F} of the estimated wire loads and the input wells' junctions in the filter's wires subcircuit."""
-    ports, body = subcircuit(Path(filter_netlist).read_text(), "wires")
+def wire_capacitance(loads_netlist, voltage=NODE_VOLTAGE, cells=("routes", "wells")):
+    """{node: F} to vss and {(node, node): F} between two nodes, of the route loads and the input wells' junctions."""
+    text = Path(loads_netlist).read_text()
     loads = {}
-    for words in body:
-        if words[0].lower().startswith("c") and len(words) >= 4:
-            node, ground = words[1].lower(), words[2].lower()
-            if ground != "vss":
-                raise ModelError(f"the wire load {words[0]} does not go to vss")
-            value = number(words[3])
-        elif words[0].lower().startswith("x"):
-            node, value = well(words, voltage)
-        else:
-            raise ModelError(f"'{' '.join(words)}' in the wires is neither a capacitor nor a well")
-        loads[node] = loads.get(node, 0.0) + value
+    for cell in cells:
+        ports, body = subcircuit(text, cell)
+        for words in body:
+            if words[0].lower().startswith("c") and len(words) >= 4:
+                ends = tuple(sorted(word.lower() for word in words[1:3]))
+                key = ends[1] if ends[0] == "vss" else ends[0] if ends[1] == "vss" else ends
+                value = number(words[3])
+            elif words[0].lower().startswith("x"):
+                key, value = well(words, voltage)
+            else:
+                raise ModelError(f"'{' '.join(words)}' in {cell} is neither a capacitor nor a well")
+            loads[key] = loads.get(key, 0.0) + value
     return loads

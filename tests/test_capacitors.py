@@ -10,13 +10,17 @@ WIDTH, LENGTH, ISLANDS = 22.7, 18.4, 2
 SIMULATED = {0.0: 147.2929e-15, 0.5: 115.9925e-15, 1.0: 101.6428e-15}
 
 WIRES = """
-.subckt wires inp outp vss
+.subckt routes inp outp outn vss
 cinp inp vss 20f $ wire
 coutp outp vss 60f
+cside outn outp 3f
+.ends routes
+
+.subckt wells inp outp vss
 xwell_inp inp vss ddnwpsub w=22.7u l=18.4u mf=2 $ one well
 xwell_outp_a outp vss ddnwpsub w=22.7u l=18.4u mf=2
 xwell_outp_b outp vss ddnwpsub w=22.7u l=18.4u mf=2
-.ends wires
+.ends wells
 """
 
 
@@ -44,6 +48,7 @@ def test_wires_count_wells_at_the_node_voltage(tmp_path):
     loads = wire_capacitance(path, 0.5)
     assert loads["inp"] == pytest.approx(20e-15 + SIMULATED[0.5], rel=1e-4)
     assert loads["outp"] == pytest.approx(60e-15 + 2 * SIMULATED[0.5], rel=1e-4)
+    assert loads[("outn", "outp")] == pytest.approx(3e-15, rel=1e-12)
     assert wire_capacitance(path, 1.0)["inp"] == pytest.approx(20e-15 + SIMULATED[1.0], rel=1e-4)
 
 
@@ -58,6 +63,6 @@ def test_wires_count_wells_at_the_node_voltage(tmp_path):
 )
 def test_garbled_wires_fail(tmp_path, line):
     path = tmp_path / "filter.spice"
-    path.write_text(WIRES.replace(".ends wires", line + "\n.ends wires"))
+    path.write_text(WIRES.replace(".ends wells", line + "\n.ends wells"))
     with pytest.raises(ModelError):
         wire_capacitance(path)

@@ -149,7 +149,7 @@ def test_a_garbled_netlist_fails():
 
 
 def test_the_filter_cells_give_every_ota_and_the_bank():
-    devices = headroom.cell_devices(Path(__file__).parents[1], "xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad\n")
+    devices = headroom.cell_devices(Path(__file__).parents[1], "xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad_loaded\n")
     for name in ("xota_in", "xota_fb", "xota_fwd", "xota_q", "xbias"):
         assert any(device.name.startswith(f"xfilter.xcore.{name}.") for device in devices)
     wells = {(device.name.split(".")[2], device.bulk) for device in devices if device.bulk_driven}

@@ -109,7 +109,8 @@ def test_deck_overrides_the_header_after_including_it(tmp_path):
     for name in ("header.spice", "cells.spice"):
         (folder / name).write_text("* empty\n")
     (folder / "cells").mkdir()
-    (folder / "cells" / "durabiquad.spice").write_text("* empty\n")
+    for name in ("durabiquad.spice", "loads.spice"):
+        (folder / "cells" / name).write_text("* empty\n")
     environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.1", "SIGNOFF_TEMP": "70",
                    "SIGNOFF_VCM": "0.5", "SIGNOFF_HEADER": str(folder / "header.spice"),
                    "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder)}
@@ -122,6 +123,50 @@ def test_deck_overrides_the_header_after_including_it(tmp_path):
     header = lines.index(f'.include "{folder / "header.spice"}"')
     assert header < lines.index(".temp 27") and header < lines.index(".options " + spice.TRANSIENT_OPTIONS)
     assert "set num_threads=1" in lines
+
+
+EXTRACTED = """* extracted
+.subckt durabiquad inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd vss
+X0 xp inp a vdd sg13_lv_pmos w=1u l=1u
+X1 xn inn a vdd sg13_lv_pmos w=1u l=1u
++ m=1
+C0 outp outn 1f
+C1 xp vss 2f
+.ends
+"""
+
+
+def extracted_setup(tmp_path, netlist):
+    (tmp_path / "cells").mkdir()
+    for name in ("header.spice", "cells/durabiquad.spice", "cells/loads.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    (tmp_path / "extracted.spice").write_text(netlist)
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.0", "SIGNOFF_TEMP": "27",
+                   "SIGNOFF_VCM": "0.5", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "extracted.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(tmp_path)
+        return spice.setup(environment, top="durabiquad")
+
+
+def test_an_extracted_top_gets_its_wells_inside(tmp_path):
+    setup = extracted_setup(tmp_path, EXTRACTED)
+    assert setup.cells == [tmp_path / "durabiquad_wells.spice", tmp_path / "cells" / "loads.spice"]
+    lines = setup.cells[0].read_text().splitlines()
+    assert lines[lines.index(".ends") - 1] == "xwells inp inn outp outn xp xn vss wells"
+    text = spice.deck(setup, "check", spice.circuit(0.5, 7, 1.0, 27, top=setup.top), 27, ["op"])
+    assert str(tmp_path / "cells" / "durabiquad.spice") not in text
+    assert "vdd 0 durabiquad\n" in text
+
+
+def test_an_extracted_top_without_node_x_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no net xn"):
+        extracted_setup(tmp_path, EXTRACTED.replace("X1 xn", "X1 xcore_xn"))
+
+
+def test_a_netlist_without_the_top_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no whole subcircuit durabiquad"):
+        extracted_setup(tmp_path, EXTRACTED.replace(".ends\n", ""))
 
 
 @pytest.fixture
