@@ -143,13 +143,13 @@ def judge(path, cell_name):
     layout, cell = read(path, cell_name)
 
     # Everything is measured before anything is printed, so that a crash leaves no figures. A rule with
-    # nothing to measure (no wide line on its layer) does not apply and prints n/a with the reason. N+
-    # with no tie at all is a miss.
+    # nothing to measure (no wide line on its layer) does not apply and prints n/a as a comment, so that a
+    # rule met in one file of several is judged on that file alone. N+ with no tie at all is a miss.
     lines, missed, counts = [f"# {path}, top cell {cell_name}"], [], {"met": 0, "missed": 0, "not applicable": 0}
     distance, note = tie_distance(layout, cell)
     lines.append(f"# lub, at most {TIE_DISTANCE:g} um from a tie. {note}")
     if distance is None and note.startswith("no N+"):
-        lines.append("lub_um = n/a")
+        lines.append("# lub_um = n/a")
         counts["not applicable"] += 1
     elif distance is None or distance > TIE_DISTANCE:
         lines.append(f"lub_um = {'missing' if distance is None else f'{distance:.4f}'}")
@@ -161,7 +161,7 @@ def judge(path, cell_name):
         found, note = wide_space(layout, cell, layer, name, width, run, space)
         lines.append(f"# {rule}, at least {space:g} um beside a {name} line wider than {width:g} um over a run above {run:g} um. {note}")
         if found is None:
-            lines.append(f"wide_space_{rule}_um = n/a")
+            lines.append(f"# wide_space_{rule}_um = n/a")
             counts["not applicable"] += 1
         else:
             lines.append(f"wide_space_{rule}_um = {found:.4f}")

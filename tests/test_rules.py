@@ -159,10 +159,12 @@ def test_a_short_run_is_not_counted(tmp_path):
 
 
 def test_a_layer_without_a_wide_line_does_not_apply(tmp_path):
-    found = figures(write(tmp_path / "narrow.gds", pair(0, 0, 0.3)))
-    assert found["wide_space_m2_f_um"] == "n/a"
-    assert found["wide_space_m1_e_um"] == "n/a"
-    assert found["wide_space_tm2_br_um"] == "n/a"
+    path = write(tmp_path / "narrow.gds", pair(0, 0, 0.3))
+    found = figures(path)
+    comments = run(path).stdout.splitlines()
+    for name in ("wide_space_m2_f_um", "wide_space_m1_e_um", "wide_space_tm2_br_um"):
+        assert name not in found
+        assert f"# {name} = n/a" in comments
     assert float(found["wide_space_m2_e_um"]) == pytest.approx(0.3, abs=0.001)
 
 
