@@ -4,7 +4,8 @@
 * holds the rail device's drain at 4 kT/q or more, so the rail device stays saturated and the
 * output current barely moves with the output voltage. vdd is not used inside the cell.
 * The rail devices stop near 300 um2 of gate because their gate current at ff and 70 C already
-* takes about 1% of the bias current.
+* takes about 0.55% of the bias current each, 2.7% for the five, which the diode does not see, so
+* every copy runs 1.5 to 1.9% low there (signoff run signoff/bias.toml, fast_hot).
 
 * diode
 XND1 tap0 ibias vss vss sg13_lv_nmos w=2u l=150u $ 300 um2 for matching, W/L 1/75 lifts the gate so the tap reaches 4 kT/q

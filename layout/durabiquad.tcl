@@ -3,10 +3,24 @@ source layout/draw.tcl
 # leaves as drawn
 # The leaves are read without conversion, so the layers that rhigh_layers.py added to the OTA stay in it.
 gds readonly true
-foreach leaf {ota} {
+foreach leaf {ota bias} {
     gds read build/layout/$leaf.gds
 }
+
+# the box of a pin's label in a leaf, in the leaf's own um
+proc label_box {cell pin} {
+    load $cell
+    select top cell
+    findlabel $pin
+    return [box values]
+}
+foreach {cell pin} {bias ib1 bias ib2 bias ib3 bias ib4 bias ibias bias vdd bias vss} {
+    set label($cell,$pin) [label_box $cell $pin]
+}
 load durabiquad -silent
+
+# The pins of the macro lie this far outside the blocks, beyond the supply rings.
+set edge 26
 
 # placement: instance, cell and the place of the cell's origin, in um
 # The upper OTAs sit 5 um right of the lower ones, so that no route of an upper OTA runs within 4 um of
@@ -16,6 +30,7 @@ set placement {
     ota_fb   ota     5  240
     ota_fwd  ota   780    0
     ota_q    ota   785  240
+    bias     bias -190    0
 }
 foreach {name cell x y} $placement {
     box values 0 0 0 0
@@ -23,6 +38,8 @@ foreach {name cell x y} $placement {
     identify $name
     set origin($name) [list $x $y]
 }
+select top cell
+lassign [box values] left bottom right top
 
 # where a route meets an OTA pin, in the OTA's own um
 # Each point lies on the pin's Metal4 track above the OTA's Metal5 bus, where Metal5 is free for a via.
@@ -81,14 +98,31 @@ proc tie {x1 y x2} {
     rect m5 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
 }
 
+# a route from a pad up or down to a line, and along the line
+proc drop {x y line} {
+    vertical $x $y $line
+    junction $x $line
+}
+
+# a leaf's Metal4 pin up to TopMetal1, at the end of the pin nearer the given edge
+proc leaf_stack {instance cell pin edge} {
+    lassign $::origin($instance) ox oy
+    lassign $::label($cell,$pin) x1 y1 x2 y2
+    set x [expr {$ox + ($x1 + $x2) / 2}]
+    set y [expr {$oy + ($edge eq "bottom" ? $y1 + 0.3 : $y2 - 0.3)}]
+    stack $x $y
+    return [list $x $y]
+}
+
 # pins of the OTAs
-# Every net's pins are listed as x and y of the TopMetal1 pad.
 foreach {name nets} $otas {
     lassign $origin($name) ox oy
     foreach {pin net} $nets {
         lassign [dict get $access $pin] x y
-        stack [expr {$ox + $x}] [expr {$oy + $y}]
-        lappend pins($net) [list [expr {$ox + $x}] [expr {$oy + $y}]]
+        set x [expr {$ox + $x}]
+        set y [expr {$oy + $y}]
+        stack $x $y
+        lappend pins($net) [list $x $y]
     }
     foreach sense $ties {
         lassign $sense x1 y x2
@@ -99,31 +133,28 @@ foreach {name nets} $otas {
 # channel between the rows of OTAs
 # Each pair of nodes lies between two vss shields at equal spaces, so that p and n see the same neighbours.
 set channel {
-    vss   141
-    xp    146.5
-    xn    151.5
-    vss   157
-    outp  162.5
-    outn  167.5
-    vss   173
-    vcm   179
+    shield  141
+    xp      146.5
+    xn      151.5
+    shield  157
+    outp    162.5
+    outn    167.5
+    shield  173
+    vcm     179
 }
 set pairs {{xp xn} {outp outn}}
 
-# the nets of the channel, each from its pins to its trunk
 foreach {net y} $channel {
-    if {$net eq "vss"} {
+    if {$net eq "shield"} {
         continue
     }
     set xs {}
     foreach pin $pins($net) {
         lassign $pin x py
-        vertical $x $py $y
-        junction $x $y
+        drop $x $py $y
         lappend xs $x
     }
     set extent($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    set trunk($net) $y
 }
 
 # The two nets of a pair get one extent, so that their trunks are mirror images.
@@ -133,12 +164,114 @@ foreach pair $pairs {
         set extent($net) [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
     }
 }
+
+# Inputs come in on the left edge and outputs leave on the right, each on a line of TopMetal2.
+set outer [expr {$left - $edge}]
+set far [expr {$right + $edge}]
+set extent(vcm) [list $outer [lindex $extent(vcm) 1]]
+foreach net {outp outn} {
+    set extent($net) [list [lindex $extent($net) 0] $far]
+}
 foreach {net y} $channel {
-    if {$net ne "vss"} {
+    if {$net ne "shield"} {
         horizontal $y {*}$extent($net)
     }
+}
+foreach net {inp inn} {
+    lassign [lindex $pins($net) 0] x y
+    junction $x $y
+    horizontal $y $outer $x
+}
+lassign [leaf_stack bias bias ibias top] x y
+drop $x $y 100
+horizontal 100 $outer $x
+set pins(ibias) [list [list $outer 100]]
+
+# bias currents
+# Each output of the bank falls to a line of its own below the bank, which runs across to its OTA's pin.
+set bank {
+    ib1  ib_in   -10
+    ib2  ib_fb   -22
+    ib3  ib_fwd  -16
+    ib4  ib_q    -28
+}
+foreach {pin net line} $bank {
+    lassign [leaf_stack bias bias $pin bottom] x y
+    drop $x $y $line
+    lassign [lindex $pins($net) 0] to pin_y
+    drop $to $pin_y $line
+    horizontal $line $x $to
+}
+
+# supplies
+# Two rings around the blocks, vss inside vdd, with TopMetal2 across and TopMetal1 up the sides.
+set ring {vss 12 vdd 20}
+foreach {net offset} $ring {
+    set x1 [expr {$left - $offset}]
+    set x2 [expr {$right + $offset}]
+    set y1 [expr {$bottom - $offset}]
+    set y2 [expr {$top + $offset}]
+    set rail($net) [list $x1 $y1 $x2 $y2]
+    horizontal $y1 $x1 $x2
+    horizontal $y2 $x1 $x2
+    vertical $x1 $y1 $y2
+    vertical $x2 $y1 $y2
+    foreach x [list $x1 $x2] {
+        foreach y [list $y1 $y2] {
+            junction $x $y
+        }
+    }
+}
+
+# Each OTA's supplies fall to the ring on its own side of the channel.
+foreach net {vdd vss} {
+    lassign $rail($net) x1 y1 x2 y2
+    foreach pin $pins($net) {
+        lassign $pin x y
+        drop $x $y [expr {$y < 150 ? $y1 : $y2}]
+    }
+}
+
+# The bank's vss falls to the ring below it, and its vdd, which no device uses, rises to the ring above.
+lassign [leaf_stack bias bias vss bottom] x y
+drop $x $y [lindex $rail(vss) 1]
+lassign [leaf_stack bias bias vdd top] x y
+drop $x $y [lindex $rail(vdd) 3]
+
+# The shields run from side to side of the vss ring.
+lassign $rail(vss) x1 y1 x2 y2
+foreach {net y} $channel {
+    if {$net eq "shield"} {
+        horizontal $y $x1 $x2
+        junction $x1 $y
+        junction $x2 $y
+    }
+}
+
+# pins of the macro, labelled on TopMetal2 at the edges
+# Inputs and the references sit on the left edge, outputs on the right, and the supplies at the lower
+# left corner of their rings.
+proc pin {net x y} {
+    box values [snap [expr {$x - 0.5}]]um [snap [expr {$y - 0.5}]]um [snap [expr {$x + 0.5}]]um [snap [expr {$y + 0.5}]]um
+    label $net c m7
+    port make
+}
+foreach net {inp inn ibias} {
+    pin $net [expr {$outer + 0.5}] [lindex $pins($net) 0 1]
+}
+pin vcm [expr {$outer + 0.5}] [dict get $channel vcm]
+foreach net {outp outn} {
+    pin $net [expr {$far - 0.5}] [dict get $channel $net]
+}
+foreach net {vdd vss} {
+    lassign $rail($net) x1 y1
+    pin $net [expr {$x1 + 2}] $y1
+    port use [expr {$net eq "vdd" ? "power" : "ground"}]
 }
 
 file mkdir build/layout
 gds write build/layout/durabiquad.gds
+
+# abstract for a chip's placement, every shape but the pins hidden under obstructions
+lef write build/layout/durabiquad.lef -hide
 quit -noprompt
