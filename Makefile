@@ -28,7 +28,7 @@ test: packages layout
 	done
 
 # drawn blocks, leaves first since the top reads their GDS, with the layers that Magic leaves out of rhigh
-BLOCKS := ota bias
+BLOCKS := ota bias durabiquad
 .PHONY: layout rules
 layout:
 	@mkdir -p build/layout
@@ -39,6 +39,20 @@ layout:
 		test -f build/layout/$$block.gds || { grep -i error build/layout/$$block.log; exit 1; }; \
 	done
 	$(LAYOUT_PYTHON) layout/rhigh_layers.py build/layout/ota.gds
+
+# route capacitances of the drawn top for cells/loads.spice, from Magic's extraction of the top's own
+# wiring, outside CI since it takes about a quarter of an hour
+.PHONY: routes
+routes: layout
+	@mkdir -p build/routes
+	cd build/routes && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routes.tcl </dev/null >magic.log 2>&1
+	$(PYTHON) layout/routes.py build/routes/durabiquad.spice --run "make routes at $$(git rev-parse --short HEAD)"
+
+# signoff's density rules on the drawn top, outside CI: metal fill belongs to the chip
+.PHONY: density
+density: layout
+	@printf '%s\n' 'include = "signoff/macro.toml"' '[[cell]]' 'name = "durabiquad"' 'density = true' >build/density.toml
+	signoff run build/density.toml --only drc
 
 # the sampler kinds that return their plates, which carry no row, at the three corners, outside CI
 .PHONY: samplers
