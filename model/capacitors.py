@@ -3,6 +3,8 @@ import operator
 import re
 from pathlib import Path
 
+import numpy
+
 from .ota import ModelError
 
 PERIMETER = 40e-18  # F/um, CJSW of the kit's cmim_core model
@@ -94,42 +96,62 @@ def mim(words):
     return nodes[0], nodes[1], width * length, 2 * (width + length)
 
 
-def node_capacitance(netlist, cell, code, density, temperature):
+def node_capacitance(netlist, cell, code, density, temperature, balance=1e-3):
     """(grounded per side, floating between the sides) in F of one integrating array at a trim code.
 
-    A selected trim unit returns its plate to vcm, which is a signal ground, so it counts as grounded. A
-    deselected unit's plate floats and adds nothing. Plate parasitics are not in the kit's model.
+    A selected trim unit returns its plate to vcm, which is a signal ground, as does every net of the array
+    but p, n and the plates of the deselected units, which float. The floating plates are eliminated from the
+    array's capacitance matrix, so a deselected unit adds what its plate's parasitics give it and nothing
+    without them. Parasitic capacitors are those of an extraction, and the schematic has none. The two sides
+    may differ by the fraction balance, and their mean is returned.
     """
     ports, body = subcircuit(Path(netlist).read_text(), cell)
     if ports[:2] != ["p", "n"]:
         raise ModelError(f"{cell} does not begin with the ports p and n")
     scale = 1 + FIRST_ORDER * (temperature - NOMINAL_TEMPERATURE) + SECOND_ORDER * (temperature - NOMINAL_TEMPERATURE) ** 2
-    grounded = {"p": 0.0, "n": 0.0}
-    floating = 0.0
-    found = 0
+
+    def node(net):
+        plate = re.fullmatch(r"plate_[pn](\d+)", net)
+        if net in ("p", "n") or plate and not code >> int(plate[1]) & 1:
+            return net
+        return None
+
+    capacitors, found = [], 0
     for words in body:
-        if "cap_cmim" not in [word.lower() for word in words]:
-            continue
-        plus, minus, area, perimeter = mim(words)
-        value = (density * area + PERIMETER * perimeter) * scale
-        found += 1
-        side = plus if plus in ("p", "n") else minus
-        other = minus if side == plus else plus
-        if {plus, minus} == {"p", "n"}:
-            floating += value
-        elif other == "vss":
-            grounded[side] += value
-        elif re.fullmatch(r"plate_[pn](\d+)", other):
-            bit = int(re.fullmatch(r"plate_[pn](\d+)", other)[1])
-            if code >> bit & 1:
-                grounded[side] += value
-        else:
-            raise ModelError(f"{cell} has a capacitor from {plus} to {minus}, which the model does not know")
+        lowered = [word.lower() for word in words]
+        if "cap_cmim" in lowered:
+            plus, minus, area, perimeter = mim(words)
+            capacitors.append((plus, minus, (density * area + PERIMETER * perimeter) * scale))
+            found += 1
+        elif lowered[0].startswith("c") and len(words) >= 4:
+            capacitors.append((lowered[1], lowered[2], number(words[3])))
     if not found:
         raise ModelError(f"{cell} holds no cap_cmim")
-    if abs(grounded["p"] - grounded["n"]) > 1e-6 * grounded["p"]:
-        raise ModelError(f"{cell} is not symmetric: {grounded['p']:.4g} F on p against {grounded['n']:.4g} F on n")
-    return grounded["p"], floating
+
+    # capacitance matrix of p, n and the floating plates, every other net at signal ground
+    names = ["p", "n"]
+    for plus, minus, _ in capacitors:
+        names += [net for net in (node(plus), node(minus)) if net and net not in names]
+    index = {name: number for number, name in enumerate(names)}
+    matrix = numpy.zeros((len(names), len(names)))
+    for plus, minus, value in capacitors:
+        ends = [index[net] for net in (node(plus), node(minus)) if net]
+        for end in ends:
+            matrix[end, end] += value
+        if len(ends) == 2 and ends[0] != ends[1]:
+            matrix[ends[0], ends[1]] -= value
+            matrix[ends[1], ends[0]] -= value
+        elif len(ends) == 2:
+            matrix[ends[0], ends[0]] -= 2 * value
+    if numpy.any(numpy.diag(matrix)[2:] <= 0):
+        raise ModelError(f"a floating plate of {cell} has no capacitance")
+    reduced = matrix[:2, :2] - matrix[:2, 2:] @ numpy.linalg.solve(matrix[2:, 2:], matrix[2:, :2])
+
+    grounded = reduced.sum(axis=1)
+    floating = -(reduced[0, 1] + reduced[1, 0]) / 2
+    if abs(grounded[0] - grounded[1]) > balance * grounded.mean():
+        raise ModelError(f"{cell} is not symmetric: {grounded[0]:.6g} F on p against {grounded[1]:.6g} F on n")
+    return float(grounded.mean()), float(floating)
 
 
 def well_junction(width, length, islands, voltage):

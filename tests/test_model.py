@@ -281,3 +281,28 @@ def test_ripple_ratio_has_its_sign_and_refuses_a_missing_ripple():
     for modelled, simulated in ((1e-4, 0.0), (0.0, 1e-4), (math.nan, 1e-4), (1e-4, -1e-4)):
         with pytest.raises(MeasurementError):
             model_bench.ratio_db(modelled, simulated)
+
+
+def test_parasitics_of_an_extracted_array(tmp_path):
+    density = area_density_of("cap_typ", tmp_path)
+    unit = 100 * 1.5e-15 + 40 * 40e-18
+    text = (CASES / "capacitor_array.spice").read_text().replace(
+        "XCU0P p plate_p0 cap_cmim w=5u l=4u\nXCU0N n plate_n0 cap_cmim w=5u l=4u",
+        "XCU0P p plate_p0 cap_cmim w=10u l=10u\nXCU0N n plate_n0 cap_cmim w=10u l=10u").replace(
+        ".ends array", "Cw0 p n 3f\nCw1 plate_p0 vss 5f\nCw2 plate_n0 vss 5f\nCw3 p trim0 1f\nCw4 n trim0 1f\n.ends array")
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    plain, plain_floating = node_capacitance(CASES / "capacitor_array.spice", "array", 0, density, 27.0)
+    grounded, floating = node_capacitance(path, "array", 0, density, 27.0)
+    assert floating == pytest.approx(plain_floating + 3e-15, rel=1e-9)
+    assert grounded - plain == pytest.approx(1e-15 + unit * 5e-15 / (unit + 5e-15), rel=1e-9)
+    selected, _ = node_capacitance(path, "array", 1, density, 27.0)
+    assert selected - plain == pytest.approx(1e-15 + unit, rel=1e-9)
+
+
+def test_an_array_whose_sides_differ_fails(tmp_path):
+    density = area_density_of("cap_typ", tmp_path)
+    path = tmp_path / "uneven.spice"
+    path.write_text((CASES / "capacitor_array.spice").read_text().replace(".ends array", "Cw0 p vss 20f\n.ends array"))
+    with pytest.raises(ModelError, match="not symmetric"):
+        node_capacitance(path, "array", 0, density, 27.0)
