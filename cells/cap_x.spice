@@ -1,13 +1,34 @@
 .subckt cap_x p n vcm trim3 trim2 trim1 trim0 vdd vss
 
 * fixed grounded part
-XCP p vss cap_cmim w=65.265u l=65.265u $ 6.4 pF, 0.2 Cnom kept for the common-mode loop at every code
-XCN n vss cap_cmim w=65.265u l=65.265u $ 6.4 pF, as XCP
+* Six units on each side, 0.2 Cnom kept for the common-mode loop at every code. The bottom plates are on
+* vss, which shorts their parasitic.
+XCP1 p vss cap_cmim w=26.615u l=26.615u $ one unit of 1.0668 pF, Cnom/30 with the kit's 1.5 fF/um2 and 40 aF/um of perimeter
+XCP2 p vss cap_cmim w=26.615u l=26.615u
+XCP3 p vss cap_cmim w=26.615u l=26.615u
+XCP4 p vss cap_cmim w=26.615u l=26.615u
+XCP5 p vss cap_cmim w=26.615u l=26.615u
+XCP6 p vss cap_cmim w=26.615u l=26.615u
+XCN1 n vss cap_cmim w=26.615u l=26.615u
+XCN2 n vss cap_cmim w=26.615u l=26.615u
+XCN3 n vss cap_cmim w=26.615u l=26.615u
+XCN4 n vss cap_cmim w=26.615u l=26.615u
+XCN5 n vss cap_cmim w=26.615u l=26.615u
+XCN6 n vss cap_cmim w=26.615u l=26.615u
 
 * floating part
-* Two antiparallel halves give p and n the same plate parasitics.
-XCF1 p n cap_cmim w=54.105u l=54.105u $ 4.4 pF, half of Cf with its top plate on p
-XCF2 n p cap_cmim w=54.105u l=54.105u $ 4.4 pF, half of Cf with its top plate on n
+* Two antiparallel halves give p and n the same plate parasitics. Each half is four units and an
+* eighth of a unit, 4.125 units.
+XCF1U1 p n cap_cmim w=26.615u l=26.615u $ one unit of half of Cf, top plate on p
+XCF1U2 p n cap_cmim w=26.615u l=26.615u
+XCF1U3 p n cap_cmim w=26.615u l=26.615u
+XCF1U4 p n cap_cmim w=26.615u l=26.615u
+XCF1S p n cap_cmim w=7.49u l=7.49u $ an eighth of a unit
+XCF2U1 n p cap_cmim w=26.615u l=26.615u $ as XCF1U1 with its top plate on n
+XCF2U2 n p cap_cmim w=26.615u l=26.615u
+XCF2U3 n p cap_cmim w=26.615u l=26.615u
+XCF2U4 n p cap_cmim w=26.615u l=26.615u
+XCF2S n p cap_cmim w=7.49u l=7.49u $ as XCF1S
 
 * trim inverters
 * The lv nMOS threshold falls with length, so the inverter nMOS is the short device here.
@@ -38,40 +59,63 @@ XNC0 trim0_copy trim0_bar vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
 XPC0 trim0_copy trim0_bar vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
 
 * trim array
+* Each unit's top plate is on the node and its bottom plate on the switch. A deselected unit adds its
+* switched plate's parasitic in series with itself and a selected one returns that plate to vcm, so the
+* bottom plate's parasitic to substrate, the larger, counts only while the unit is off. The top plate is
+* screened from the substrate by its own bottom plate, so the node carries little beyond the units.
 * A selected unit's bottom plate goes to vcm through a transmission gate. A deselected plate floats
 * behind gates held 0.4 V or more beyond both terminals, so it follows the node and adds almost nothing.
 * The transmission gates are the same in every bit because 0.3 Mohm is negligible even against 8 units.
 
 * bit 0
-XCU0P p plate_p0 cap_cmim w=26.615u l=26.615u $ 1.0667 pF, one unit of Cnom/30
-XCU0N n plate_n0 cap_cmim w=26.615u l=26.615u $ as XCU0P
+XCU0P p plate_p0 cap_cmim w=26.615u l=26.615u $ one unit, Cnom/30
+XCU0N n plate_n0 cap_cmim w=26.615u l=26.615u
 XNS0P plate_p0 trim0 vcm vss sg13_lv_nmos w=0.3u l=1u $ 1 um long where the lv threshold is lowest, 0.3 um wide for 0.3 Mohm at 0.4 V drive
 XPS0P plate_p0 trim0_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ minimum width since its gate and well leak into the plate
 XNS0N plate_n0 trim0 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS0N plate_n0 trim0_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 
 * bit 1
-XCU1P p plate_p1 cap_cmim w=37.66u l=37.66u $ 2.1333 pF, two units
-XCU1N n plate_n1 cap_cmim w=37.66u l=37.66u $ as XCU1P
+XCU1P1 p plate_p1 cap_cmim w=26.615u l=26.615u $ one of 2 units
+XCU1P2 p plate_p1 cap_cmim w=26.615u l=26.615u
+XCU1N1 n plate_n1 cap_cmim w=26.615u l=26.615u
+XCU1N2 n plate_n1 cap_cmim w=26.615u l=26.615u
 XNS1P plate_p1 trim1 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS1P plate_p1 trim1_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 XNS1N plate_n1 trim1 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS1N plate_n1 trim1_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 
 * bit 2
-XCU2P p plate_p2 cap_cmim w=53.28u l=53.28u $ 4.2667 pF, four units
-XCU2N n plate_n2 cap_cmim w=53.28u l=53.28u $ as XCU2P
+XCU2P1 p plate_p2 cap_cmim w=26.615u l=26.615u $ one of 4 units
+XCU2P2 p plate_p2 cap_cmim w=26.615u l=26.615u
+XCU2P3 p plate_p2 cap_cmim w=26.615u l=26.615u
+XCU2P4 p plate_p2 cap_cmim w=26.615u l=26.615u
+XCU2N1 n plate_n2 cap_cmim w=26.615u l=26.615u
+XCU2N2 n plate_n2 cap_cmim w=26.615u l=26.615u
+XCU2N3 n plate_n2 cap_cmim w=26.615u l=26.615u
+XCU2N4 n plate_n2 cap_cmim w=26.615u l=26.615u
 XNS2P plate_p2 trim2 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS2P plate_p2 trim2_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 XNS2N plate_n2 trim2 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS2N plate_n2 trim2_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 
 * bit 3
-* Eight units exceed the 8 pF that one cap_cmim may hold, so the bit is two four-unit capacitors.
-XCU3P1 p plate_p3 cap_cmim w=53.28u l=53.28u $ 4.2667 pF, half of eight units
-XCU3P2 p plate_p3 cap_cmim w=53.28u l=53.28u $ as XCU3P1
-XCU3N1 n plate_n3 cap_cmim w=53.28u l=53.28u $ as XCU3P1
-XCU3N2 n plate_n3 cap_cmim w=53.28u l=53.28u $ as XCU3P1
+XCU3P1 p plate_p3 cap_cmim w=26.615u l=26.615u $ one of 8 units
+XCU3P2 p plate_p3 cap_cmim w=26.615u l=26.615u
+XCU3P3 p plate_p3 cap_cmim w=26.615u l=26.615u
+XCU3P4 p plate_p3 cap_cmim w=26.615u l=26.615u
+XCU3P5 p plate_p3 cap_cmim w=26.615u l=26.615u
+XCU3P6 p plate_p3 cap_cmim w=26.615u l=26.615u
+XCU3P7 p plate_p3 cap_cmim w=26.615u l=26.615u
+XCU3P8 p plate_p3 cap_cmim w=26.615u l=26.615u
+XCU3N1 n plate_n3 cap_cmim w=26.615u l=26.615u
+XCU3N2 n plate_n3 cap_cmim w=26.615u l=26.615u
+XCU3N3 n plate_n3 cap_cmim w=26.615u l=26.615u
+XCU3N4 n plate_n3 cap_cmim w=26.615u l=26.615u
+XCU3N5 n plate_n3 cap_cmim w=26.615u l=26.615u
+XCU3N6 n plate_n3 cap_cmim w=26.615u l=26.615u
+XCU3N7 n plate_n3 cap_cmim w=26.615u l=26.615u
+XCU3N8 n plate_n3 cap_cmim w=26.615u l=26.615u
 XNS3P plate_p3 trim3 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS3P plate_p3 trim3_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 XNS3N plate_n3 trim3 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P

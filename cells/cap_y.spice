@@ -1,14 +1,28 @@
 .subckt cap_y p n vcm trim3 trim2 trim1 trim0 vdd vss
 
 * fixed grounded part
-* The ADC's 2 pF sampling capacitor outside the cell completes the 0.2 Cnom of 3.2 pF per side.
-XCP p vss cap_cmim w=28.23u l=28.23u $ 1.2 pF, 3.2 pF less the ADC's 2 pF
-XCN n vss cap_cmim w=28.23u l=28.23u $ 1.2 pF, as XCP
+* The ADC's 2 pF sampling capacitor outside the cell completes the 0.2 Cnom of 3.2 pF per side, so the
+* cell holds 1.2 pF, 2.25 units. The bottom plates are on vss, which shorts their parasitic.
+XCP1 p vss cap_cmim w=18.805u l=18.805u $ one unit of 0.53345 pF, Cnom/30 with the kit's 1.5 fF/um2 and 40 aF/um of perimeter
+XCP2 p vss cap_cmim w=18.805u l=18.805u
+XCPS p vss cap_cmim w=4u l=4u $ a quarter of a unit
+XCN1 n vss cap_cmim w=18.805u l=18.805u
+XCN2 n vss cap_cmim w=18.805u l=18.805u
+XCNS n vss cap_cmim w=4u l=4u $ as XCPS
 
 * floating part
-* Two antiparallel halves give p and n the same plate parasitics.
-XCF1 p n cap_cmim w=38.245u l=38.245u $ 2.2 pF, half of Cf with its top plate on p
-XCF2 n p cap_cmim w=38.245u l=38.245u $ 2.2 pF, half of Cf with its top plate on n
+* Two antiparallel halves give p and n the same plate parasitics. Each half is four units and an
+* eighth of a unit, 4.125 units.
+XCF1U1 p n cap_cmim w=18.805u l=18.805u $ one unit of half of Cf, top plate on p
+XCF1U2 p n cap_cmim w=18.805u l=18.805u
+XCF1U3 p n cap_cmim w=18.805u l=18.805u
+XCF1U4 p n cap_cmim w=18.805u l=18.805u
+XCF1S p n cap_cmim w=6.61u l=6.61u $ an eighth of a unit
+XCF2U1 n p cap_cmim w=18.805u l=18.805u $ as XCF1U1 with its top plate on n
+XCF2U2 n p cap_cmim w=18.805u l=18.805u
+XCF2U3 n p cap_cmim w=18.805u l=18.805u
+XCF2U4 n p cap_cmim w=18.805u l=18.805u
+XCF2S n p cap_cmim w=6.61u l=6.61u $ as XCF1S
 
 * trim inverters
 * The lv nMOS threshold falls with length, so the inverter nMOS is the short device here.
@@ -39,37 +53,63 @@ XNC0 trim0_copy trim0_bar vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
 XPC0 trim0_copy trim0_bar vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
 
 * trim array
+* Each unit's top plate is on the node and its bottom plate on the switch. A deselected unit adds its
+* switched plate's parasitic in series with itself and a selected one returns that plate to vcm, so the
+* bottom plate's parasitic to substrate, the larger, counts only while the unit is off. The top plate is
+* screened from the substrate by its own bottom plate, so the node carries little beyond the units.
 * A selected unit's bottom plate goes to vcm through a transmission gate. A deselected plate floats
 * behind gates held 0.4 V or more beyond both terminals, so it follows the node and adds almost nothing.
 * The transmission gates are those of cap_x, whose units are twice as large.
 
 * bit 0
-XCU0P p plate_p0 cap_cmim w=18.805u l=18.805u $ 0.5333 pF, one unit of Cnom/30
-XCU0N n plate_n0 cap_cmim w=18.805u l=18.805u $ as XCU0P
+XCU0P p plate_p0 cap_cmim w=18.805u l=18.805u $ one unit, Cnom/30
+XCU0N n plate_n0 cap_cmim w=18.805u l=18.805u
 XNS0P plate_p0 trim0 vcm vss sg13_lv_nmos w=0.3u l=1u $ 1 um long where the lv threshold is lowest, 0.3 um wide for 0.3 Mohm at 0.4 V drive
 XPS0P plate_p0 trim0_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ minimum width since its gate and well leak into the plate
 XNS0N plate_n0 trim0 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS0N plate_n0 trim0_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 
 * bit 1
-XCU1P p plate_p1 cap_cmim w=26.615u l=26.615u $ 1.0667 pF, two units
-XCU1N n plate_n1 cap_cmim w=26.615u l=26.615u $ as XCU1P
+XCU1P1 p plate_p1 cap_cmim w=18.805u l=18.805u $ one of 2 units
+XCU1P2 p plate_p1 cap_cmim w=18.805u l=18.805u
+XCU1N1 n plate_n1 cap_cmim w=18.805u l=18.805u
+XCU1N2 n plate_n1 cap_cmim w=18.805u l=18.805u
 XNS1P plate_p1 trim1 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS1P plate_p1 trim1_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 XNS1N plate_n1 trim1 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS1N plate_n1 trim1_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 
 * bit 2
-XCU2P p plate_p2 cap_cmim w=37.66u l=37.66u $ 2.1333 pF, four units
-XCU2N n plate_n2 cap_cmim w=37.66u l=37.66u $ as XCU2P
+XCU2P1 p plate_p2 cap_cmim w=18.805u l=18.805u $ one of 4 units
+XCU2P2 p plate_p2 cap_cmim w=18.805u l=18.805u
+XCU2P3 p plate_p2 cap_cmim w=18.805u l=18.805u
+XCU2P4 p plate_p2 cap_cmim w=18.805u l=18.805u
+XCU2N1 n plate_n2 cap_cmim w=18.805u l=18.805u
+XCU2N2 n plate_n2 cap_cmim w=18.805u l=18.805u
+XCU2N3 n plate_n2 cap_cmim w=18.805u l=18.805u
+XCU2N4 n plate_n2 cap_cmim w=18.805u l=18.805u
 XNS2P plate_p2 trim2 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS2P plate_p2 trim2_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 XNS2N plate_n2 trim2 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS2N plate_n2 trim2_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 
 * bit 3
-XCU3P p plate_p3 cap_cmim w=53.28u l=53.28u $ 4.2667 pF, eight units
-XCU3N n plate_n3 cap_cmim w=53.28u l=53.28u $ as XCU3P
+XCU3P1 p plate_p3 cap_cmim w=18.805u l=18.805u $ one of 8 units
+XCU3P2 p plate_p3 cap_cmim w=18.805u l=18.805u
+XCU3P3 p plate_p3 cap_cmim w=18.805u l=18.805u
+XCU3P4 p plate_p3 cap_cmim w=18.805u l=18.805u
+XCU3P5 p plate_p3 cap_cmim w=18.805u l=18.805u
+XCU3P6 p plate_p3 cap_cmim w=18.805u l=18.805u
+XCU3P7 p plate_p3 cap_cmim w=18.805u l=18.805u
+XCU3P8 p plate_p3 cap_cmim w=18.805u l=18.805u
+XCU3N1 n plate_n3 cap_cmim w=18.805u l=18.805u
+XCU3N2 n plate_n3 cap_cmim w=18.805u l=18.805u
+XCU3N3 n plate_n3 cap_cmim w=18.805u l=18.805u
+XCU3N4 n plate_n3 cap_cmim w=18.805u l=18.805u
+XCU3N5 n plate_n3 cap_cmim w=18.805u l=18.805u
+XCU3N6 n plate_n3 cap_cmim w=18.805u l=18.805u
+XCU3N7 n plate_n3 cap_cmim w=18.805u l=18.805u
+XCU3N8 n plate_n3 cap_cmim w=18.805u l=18.805u
 XNS3P plate_p3 trim3 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P
 XPS3P plate_p3 trim3_bar vcm vdd sg13_lv_pmos w=0.15u l=1u $ as XPS0P
 XNS3N plate_n3 trim3 vcm vss sg13_lv_nmos w=0.3u l=1u $ as XNS0P

@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from model.capacitors import well_junction, wire_capacitance
+from model.capacitors import PERIMETER, node_capacitance, number, subcircuit, well_junction, wire_capacitance
 from model.ota import ModelError
 
 # an input well of the drawn OTA, two islands of 22.7 by 18.4 um
@@ -61,3 +63,76 @@ def test_garbled_wires_fail(tmp_path, line):
     path.write_text(WIRES.replace(".ends wires", line + "\n.ends wires"))
     with pytest.raises(ModelError):
         wire_capacitance(path)
+
+
+# the drawn arrays: unit side in um, fixed units a side, and the converter's capacitance outside the cell
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+ARRAYS = {"cap_x": (26.615, 6, 0.0), "cap_y": (18.805, 2, 2e-12)}
+DENSITY = 1.5e-15
+BITS = (0, 1, 2, 3)
+
+
+def capacitors(cell):
+    """(plus, minus, side in um) of every cap_cmim in a cell, which are square."""
+    _, body = subcircuit((CELLS / f"{cell}.spice").read_text(), cell)
+    found = []
+    for words in body:
+        if "cap_cmim" in [word.lower() for word in words]:
+            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            assert parameters["w"] == parameters["l"], f"{words[0]} is not square"
+            found.append((words[1].lower(), words[2].lower(), round(number(parameters["w"]) * 1e6, 6)))
+    return found
+
+
+def unit_capacitance(side):
+    return DENSITY * side**2 + PERIMETER * 4 * side
+
+
+def side_capacitance(cell, code):
+    """Capacitance of one side at a code, driven differentially, with the converter's where it lies outside."""
+    grounded, floating = node_capacitance(CELLS / f"{cell}.spice", cell, code, DENSITY, 27.0)
+    return grounded + 2 * floating + ARRAYS[cell][2]
+
+
+@pytest.mark.parametrize("cell", sorted(ARRAYS))
+def test_array_instances_carry_no_multiplier(cell):
+    _, body = subcircuit((CELLS / f"{cell}.spice").read_text(), cell)
+    assert not [words[0] for words in body if any(word.lower().startswith("m=") for word in words)]
+
+
+@pytest.mark.parametrize("cell", sorted(ARRAYS))
+@pytest.mark.parametrize("bit", BITS)
+def test_trim_bits_are_whole_units(cell, bit):
+    unit = ARRAYS[cell][0]
+    for node in "pn":
+        units = [side for plus, minus, side in capacitors(cell) if (plus, minus) == (node, f"plate_{node}{bit}")]
+        assert units == [unit] * 2**bit
+
+
+@pytest.mark.parametrize("cell", sorted(ARRAYS))
+def test_fixed_part_is_whole_units_and_at_most_one_part(cell):
+    unit, whole, _ = ARRAYS[cell]
+    for node in "pn":
+        sides = [side for plus, minus, side in capacitors(cell) if (plus, minus) == (node, "vss")]
+        assert sides.count(unit) == whole
+        assert len(sides) - whole <= 1 and all(side < unit for side in sides if side != unit)
+
+
+@pytest.mark.parametrize("cell", sorted(ARRAYS))
+def test_floating_halves_are_four_units_and_a_part(cell):
+    unit = ARRAYS[cell][0]
+    halves = [sorted(side for plus, minus, side in capacitors(cell) if (plus, minus) == pair) for pair in (("p", "n"), ("n", "p"))]
+    assert halves[0] == halves[1]
+    assert halves[0][1:] == [unit] * 4 and halves[0][0] < unit
+
+
+@pytest.mark.parametrize("cell", sorted(ARRAYS))
+@pytest.mark.parametrize("code", range(16))
+def test_each_side_follows_the_trim_law(cell, code):
+    nominal = 30 * unit_capacitance(ARRAYS[cell][0])
+    assert side_capacitance(cell, code) == pytest.approx((0.75 + code / 30) * nominal, rel=0.01)
+
+
+@pytest.mark.parametrize("code", range(16))
+def test_node_x_holds_twice_node_y(code):
+    assert side_capacitance("cap_x", code) == pytest.approx(2 * side_capacitance("cap_y", code), rel=0.01)
