@@ -28,7 +28,7 @@ test: packages layout
 	done
 
 # drawn blocks, leaves first since the top reads their GDS, with the layers that Magic leaves out of rhigh
-BLOCKS := ota
+BLOCKS := ota cap_x cap_y
 .PHONY: layout rules
 layout:
 	@mkdir -p build/layout
@@ -53,7 +53,7 @@ crossings: packages
 
 # the project's own measure of LU.b and the wide-line spaces, which fails on a miss; signoff runs it as a bench too
 rules: layout
-	$(LAYOUT_PYTHON) layout/rules.py build/layout/ota.gds
+	$(LAYOUT_PYTHON) layout/rules.py $(BLOCKS:%=build/layout/%.gds)
 
 # the datasheet's curves and the model's long records, outside CI
 .PHONY: plots

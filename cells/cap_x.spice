@@ -17,13 +17,15 @@ XCN5 n vss cap_cmim w=26.615u l=26.615u
 XCN6 n vss cap_cmim w=26.615u l=26.615u
 
 * floating part
-* Two antiparallel halves give p and n the same plate parasitics. Each half is four units and an
-* eighth of a unit, 4.125 units.
+* Two antiparallel halves give p and n the same plate parasitics. Each half is four units and a part, which
+* by the law would be an eighth of a unit. The drawn array's plates and routes add 1.28% of the law to each
+* side at code 0 and 0.50% at code 15 (signoff sim signoff/cap_x.toml array at tt, with parts of an eighth).
+* Each part is therefore 48 fF smaller, which takes 0.80% and 0.48% off each side.
 XCF1U1 p n cap_cmim w=26.615u l=26.615u $ one unit of half of Cf, top plate on p
 XCF1U2 p n cap_cmim w=26.615u l=26.615u
 XCF1U3 p n cap_cmim w=26.615u l=26.615u
 XCF1U4 p n cap_cmim w=26.615u l=26.615u
-XCF1S p n cap_cmim w=7.49u l=7.49u $ an eighth of a unit
+XCF1S p n cap_cmim w=7.49u l=7.49u $ an eighth of a unit less 48 fF
 XCF2U1 n p cap_cmim w=26.615u l=26.615u $ as XCF1U1 with its top plate on n
 XCF2U2 n p cap_cmim w=26.615u l=26.615u
 XCF2U3 n p cap_cmim w=26.615u l=26.615u
@@ -59,12 +61,13 @@ XNC0 trim0_copy trim0_bar vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
 XPC0 trim0_copy trim0_bar vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
 
 * trim array
-* Each unit's top plate is on the node and its bottom plate on the switch. A deselected unit adds its
-* switched plate's parasitic in series with itself and a selected one returns that plate to vcm, so the
-* bottom plate's parasitic to substrate, the larger, counts only while the unit is off. The top plate is
-* screened from the substrate by its own bottom plate, so the node carries little beyond the units.
+* Each unit's top plate is on the node and its bottom plate on the switch. A deselected unit adds to its
+* node only what its switched plate carries, in series with the unit, and a selected one returns that plate
+* to vcm. The bottom plate's parasitic to substrate is the larger, since the top plate lies over its own
+* bottom plate, so the node carries it only while the unit is off. The other way round, every unit's
+* bottom plate would load the node at every code.
 * A selected unit's bottom plate goes to vcm through a transmission gate. A deselected plate floats
-* behind gates held 0.4 V or more beyond both terminals, so it follows the node and adds almost nothing.
+* behind gates held 0.4 V or more beyond both terminals, so it follows the node.
 * The transmission gates are the same in every bit because 0.3 Mohm is negligible even against 8 units.
 
 * bit 0

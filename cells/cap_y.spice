@@ -1,18 +1,21 @@
 .subckt cap_y p n vcm trim3 trim2 trim1 trim0 vdd vss
 
 * fixed grounded part
-* The ADC's 2 pF sampling capacitor outside the cell completes the 0.2 Cnom of 3.2 pF per side, so the
-* cell holds 1.2 pF, 2.25 units. The bottom plates are on vss, which shorts their parasitic.
+* The ADC's 2 pF sampling capacitor outside the cell completes the 0.2 Cnom of 3.2 pF per side, so by the
+* law the cell holds 1.2 pF, two units and a quarter. The drawn array's plates and routes add 1.63% of the
+* law to each side at code 0 and 0.65% at code 15 (signoff sim signoff/cap_y.toml array at tt, with a
+* quarter-unit part). That capacitance stays at every code, as the part's does, so the part is 109 fF
+* smaller, which takes 0.91% and 0.54% off each side. The bottom plates are on vss, which shorts their
+* parasitic.
 XCP1 p vss cap_cmim w=18.805u l=18.805u $ one unit of 0.53345 pF, Cnom/30 with the kit's 1.5 fF/um2 and 40 aF/um of perimeter
 XCP2 p vss cap_cmim w=18.805u l=18.805u
-XCPS p vss cap_cmim w=4u l=4u $ a quarter of a unit
+XCPS p vss cap_cmim w=4u l=4u $ a quarter of a unit less 109 fF
 XCN1 n vss cap_cmim w=18.805u l=18.805u
 XCN2 n vss cap_cmim w=18.805u l=18.805u
 XCNS n vss cap_cmim w=4u l=4u $ as XCPS
 
 * floating part
-* Two antiparallel halves give p and n the same plate parasitics. Each half is four units and an
-* eighth of a unit, 4.125 units.
+* Two antiparallel halves give p and n the same plate parasitics. Each half is four units and an eighth.
 XCF1U1 p n cap_cmim w=18.805u l=18.805u $ one unit of half of Cf, top plate on p
 XCF1U2 p n cap_cmim w=18.805u l=18.805u
 XCF1U3 p n cap_cmim w=18.805u l=18.805u
@@ -53,12 +56,13 @@ XNC0 trim0_copy trim0_bar vss vss sg13_lv_nmos w=0.15u l=0.13u $ as XNI3
 XPC0 trim0_copy trim0_bar vdd vdd sg13_lv_pmos w=0.15u l=1u $ as XPI3
 
 * trim array
-* Each unit's top plate is on the node and its bottom plate on the switch. A deselected unit adds its
-* switched plate's parasitic in series with itself and a selected one returns that plate to vcm, so the
-* bottom plate's parasitic to substrate, the larger, counts only while the unit is off. The top plate is
-* screened from the substrate by its own bottom plate, so the node carries little beyond the units.
+* Each unit's top plate is on the node and its bottom plate on the switch. A deselected unit adds to its
+* node only what its switched plate carries, in series with the unit, and a selected one returns that plate
+* to vcm. The bottom plate's parasitic to substrate is the larger, since the top plate lies over its own
+* bottom plate, so the node carries it only while the unit is off. The other way round, every unit's
+* bottom plate would load the node at every code.
 * A selected unit's bottom plate goes to vcm through a transmission gate. A deselected plate floats
-* behind gates held 0.4 V or more beyond both terminals, so it follows the node and adds almost nothing.
+* behind gates held 0.4 V or more beyond both terminals, so it follows the node.
 * The transmission gates are those of cap_x, whose units are twice as large.
 
 * bit 0
