@@ -22,11 +22,12 @@ rreference15 reference vcm15 1meg
 xarray15 p15 n15 vcm15 codehigh codehigh codehigh codehigh vdd 0 cap_y
 
 * one unit of the array's size, so that Cnom follows the corner's capacitance
-* The converter's 2 pF on each side is counted as 0.125 Cnom, its share at typical, so that the law is
-* judged on the array alone. A fixed 2 pF would move the figure by up to 1.9% at the capacitor corners,
-* the ratio that the converter's own capacitor brings to node y.
 vunit unit 0 dc {vcm} ac 1
 xunit unit 0 cap_cmim w=18.805u l=18.805u
+
+* The converter's 2 pF on each side is counted as 0.125 Cnom, its share at typical, so that the law is
+* judged on the array alone. A fixed 2 pF would move the figure by a tenth of its share of the node at the
+* capacitor corners, a ratio that the converter's own capacitor brings to node y.
 
 .control
 set num_threads=1

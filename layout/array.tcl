@@ -1,34 +1,16 @@
-# Drawing of a capacitor array, shared by cap_x.tcl and cap_y.tcl, which set cell, unit, parts, placement
-# and order before sourcing this file.
-#
-# The placement lists the rows of the left half from the top, outermost column first, with the word bank
-# where the switch bank crosses the array. The right half is the mirror image of the left with p and n
-# exchanged, so every coupling of p has its mirror on n. A code names one slot:
-#   F+ F-   fixed unit, top plate on p or n, bottom plate on vss
-#   f+ f-   fixed part of the size that parts gives
-#   N+ N-   unit of trim bit N, bottom plate on plate_pN or plate_nN
-#   A a     floating unit or part, top plate on p, bottom plate on n
-#   B b     as A and a with p and n exchanged
-#   D       dummy, both plates on vss
-# The top plates on p fill the upper left and lower right quarters and those on n the other two. Each side
-# is then two blocks of one net joined on TopMetal1, with little of its plates' edges facing another net,
-# and a part placed alike in both of its side's quarters has its centroid in the middle. The floating
-# units face their antiparallel partners across the centre line, where each bottom plate meets the
-# partner's top plate. The trim units touch the switch bank, which runs between the halves, so their
-# bottom plates reach the switches directly, and a ring of dummies surrounds the whole.
-
+# spaces and shifts in um, and the TopMetal1 cover of dummies and floating plates in percent
 set rowgap 1.2
-set colgap 1.2
+set columngap 1.2
 set axisgap 4.0
 set strapshift 8.0
 set crossshift 2.0
 set bridgeshift 1.5
 set rowpitch 0.7
 set dummycover 30
-set floatcover 20
+set floatingcover 20
 set bandspace 2.0
 set ringgap 3.0
-set floatgap 2.0
+set floatinggap 2.0
 set tabshift 4.0
 
 proc snap {value} {
@@ -56,6 +38,15 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [snap [expr {$x + $::ox}]]um [snap [expr {$y + $::oy}]]um
 }
 
+# The cell scripts list the rows of the left half from the top, outermost column first, with the word bank
+# where the switch bank crosses the array. The right half is the mirror image of the left with p and n
+# exchanged, so every coupling of p has its mirror on n. A code names one slot:
+#   F+ F-   fixed unit, top plate on p or n, bottom plate on vss
+#   f+ f-   fixed part of the size that parts gives
+#   N+ N-   unit of trim bit N, bottom plate on plate_pN or plate_nN
+#   A a     floating unit or part, top plate on p, bottom plate on n
+#   B b     as A and a with p and n exchanged
+#   D       dummy, both plates on vss
 proc mirrored {code} {
     switch -- $code {
         A { return B }
@@ -104,7 +95,7 @@ proc capacitor {side {cover 100}} {
 # cover and turn of a slot's cell, and the half extent of its TopMetal1 along x or y
 proc look {r c} {
     set code $::slot($r,$c)
-    set cover [expr {$code eq "D" ? $::dummycover : $code in {A B} ? $::floatcover : 100}]
+    set cover [expr {$code eq "D" ? $::dummycover : $code in {A B} ? $::floatingcover : 100}]
     set turn [expr {$code eq "D" && ($r == 0 || $r == $::toprow) && $c > 0 && $c < $::last ? 90 : 0}]
     return [list $cover $turn]
 }
@@ -116,6 +107,12 @@ proc tophalf {r c axis} {
 
 # slots, ring included: rows from the bottom, the bank between rows below and below + 1, columns from
 # the left
+# The top plates on p fill the upper left and lower right quarters and those on n the other two. Each side
+# is then two blocks of one net joined on TopMetal1, with little of its plates' edges facing another net,
+# and a part placed alike in both of its side's quarters has its centroid in the middle. The floating
+# units face their antiparallel partners across the centre line, where each bottom plate meets the
+# partner's top plate. The trim units touch the switch bank, which runs between the halves, so their
+# bottom plates reach the switches directly.
 set split [lsearch $placement bank]
 set upper [lrange $placement 0 [expr {$split - 1}]]
 set lower [lrange $placement [expr {$split + 1}] end]
@@ -267,7 +264,15 @@ set bankheight [expr {-$wellbottom + 1.6}]
 # wider space, and the centre line leaves room for the floating partners' links.
 set x(0) 0.0
 for {set c 1} {$c <= $last} {incr c} {
-    set gap [expr {$c == 1 || $c == $last ? $ringgap : $c - 1 == $half ? $axisgap : $c == $half || $c == $half + 2 ? $floatgap : $colgap}]
+    if {$c == 1 || $c == $last} {
+        set gap $ringgap
+    } elseif {$c == $half + 1} {
+        set gap $axisgap
+    } elseif {$c == $half || $c == $half + 2} {
+        set gap $floatinggap
+    } else {
+        set gap $columngap
+    }
     set x($c) [expr {$x([expr {$c - 1}]) + $side + $gap}]
 }
 set middle [expr {($x($half) + $x([expr {$half + 1}])) / 2.0}]
@@ -291,18 +296,19 @@ set ox [expr {-($x(0) - $plate)}]
 set oy [expr {-($y(0) - $plate)}]
 
 # units and dummies
-# The TopMetal1 of a plate couples across its edges to the plates beside it. Dummies and floating units keep it
-# to a middle strip, across the edges that face the array for dummies in the ring and across those that face
-# the partner for floating units, so that p and n and p and vss see less of each other.
+# The TopMetal1 of a plate couples across its edges to the plates beside it. Dummies and floating units keep
+# it to a middle strip, away from the edges that face the array for dummies in the ring and from those that
+# face the partner for floating units, so that p and n and p and vss see less of each other.
 for {set r 0} {$r <= $toprow} {incr r} {
     for {set c 0} {$c <= $last} {incr c} {
         lassign [look $r $c] cover turn
-        getcell [lindex [capacitor [size $slot($r,$c)] $cover] 0] $turn child 0 0 parent [snap [expr {$x($c) + $ox}]]um [snap [expr {$y($r) + $oy}]]um
+        set name [lindex [capacitor [size $slot($r,$c)] $cover] 0]
+        getcell $name $turn child 0 0 parent [snap [expr {$x($c) + $ox}]]um [snap [expr {$y($r) + $oy}]]um
     }
 }
 
-# Touching plates of one net are joined, top plates on TopMetal1 to one side of the middle of their edge and
-# bottom plates on Metal5 to the other, so that no strap lies over one of the other plate. Dummies get a
+# Touching plates of one net are joined, top plates on TopMetal1 to one side of the middle of their edge
+# and bottom plates on Metal5 to the other, so that no strap lies over one of the other plate. Dummies get a
 # TopVia1 as well. Floating bottom plates are joined to their partners instead.
 proc sign {c} {
     return [expr {$c <= $::half ? 1 : -1}]
@@ -377,9 +383,9 @@ foreach name [array names slot] {
     }
 }
 
-# floating partners across the centre line: the left bottom plate meets the right top plate above the middle
-# of the row, and the right bottom plate meets the left top plate below it, each by Metal5, a TopVia1 and
-# TopMetal1
+# floating partners across the centre line: the left bottom plate meets the right top plate above the
+# middle of the row, and the right bottom plate meets the left top plate below it, each by Metal5, a
+# TopVia1 and TopMetal1
 set leftmiddle $half
 set rightmiddle [expr {$half + 1}]
 for {set r 1} {$r < $toprow} {incr r} {
@@ -400,8 +406,8 @@ for {set r 1} {$r < $toprow} {incr r} {
     }
 }
 
-# trim groups: each reaches the bank from its member beside the bank nearest the centre line, by Metal5 into
-# the bank and Metal4 to its row. A group above the bank and one below it in the same column reach it at
+# trim groups: each reaches the bank from its member beside the bank nearest the centre line, by Metal5
+# into the bank and Metal4 to its row. A group above the bank and one below it in the same column reach it at
 # different places, since on the right the rows of p lie beyond those of n.
 set seen {}
 foreach name [lsort -dictionary [array names slot]] {
@@ -519,7 +525,8 @@ foreach c [list 0 $last] {
     dict lappend reaches vss $x($c)
 }
 
-# pins on Metal4 where their rows meet the edges: vss and the trim inputs on the left, vcm and vdd on the right
+# pins on Metal4 where their rows meet the edges, vss and the trim inputs on the left, vcm and vdd on the
+# right
 set leftedge [expr {$x(0) - $plate}]
 set rightedge [expr {$x($last) + $plate}]
 foreach net {vss trim3 trim2 trim1 trim0 vcm vdd} {
@@ -535,7 +542,9 @@ foreach net {vss trim3 trim2 trim1 trim0 vcm vdd} {
 # rows of the bank on Metal3, each over the span of what reaches it
 dict for {net list} $reaches {
     set yrow [row_y $net]
-    rect m3 [expr {[tcl::mathfunc::min {*}$list] - 0.3}] [expr {$yrow - 0.15}] [expr {[tcl::mathfunc::max {*}$list] + 0.3}] [expr {$yrow + 0.15}]
+    set from [expr {max([tcl::mathfunc::min {*}$list] - 0.3, $leftedge)}]
+    set to [expr {min([tcl::mathfunc::max {*}$list] + 0.3, $rightedge)}]
+    rect m3 $from [expr {$yrow - 0.15}] $to [expr {$yrow + 0.15}]
 }
 
 # The two blocks of each side meet across the bank, p on TopMetal2 and n on TopMetal1, so that the two

@@ -1,6 +1,7 @@
-# node x: 32 pF a side at code 15 in units of 1.0668 pF, Cnom/30
+# node x: Cnom of 32 pF a side, in units of 1.0668 pF
 set cell cap_x
 set unit 26.615
+# the floating parts, sized in cells/cap_x.spice
 set parts {a 7.49 b 7.49}
 
 # left half from the top, outermost column first, p above the bank and n below it

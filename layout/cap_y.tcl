@@ -1,6 +1,7 @@
-# node y: 14 pF a side at code 15 in units of 0.53345 pF, Cnom/30, beside the converter's 2 pF
+# node y: Cnom of 16 pF a side, 2 pF of it the converter's, in units of 0.53345 pF
 set cell cap_y
 set unit 18.805
+# the floating and fixed parts, sized in cells/cap_y.spice
 set parts {a 6.61 b 6.61 f+ 4.0 f- 4.0}
 
 # left half from the top, outermost column first, p above the bank and n below it
