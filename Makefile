@@ -28,7 +28,7 @@ test: packages layout
 	done
 
 # drawn blocks, leaves first since the top reads their GDS, with the layers that Magic leaves out of rhigh
-BLOCKS := ota bias durabiquad
+BLOCKS := ota bias cap_x cap_y durabiquad
 .PHONY: layout rules
 layout:
 	@mkdir -p build/layout
