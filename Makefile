@@ -27,18 +27,21 @@ test: packages layout
 		$(TIME) -f "cpu time of $$configuration: %U s user, %S s system, %e s wall" signoff run $$configuration || exit 1; \
 	done
 
-# drawn blocks, leaves first since the top reads their GDS, with the layers that Magic leaves out of rhigh
+# drawn blocks, leaves first since the top reads their GDS
+# The layers that Magic leaves out of rhigh are added to the OTA before the top reads it.
 BLOCKS := ota bias cap_x cap_y durabiquad
+RHIGH_BLOCKS := ota
 .PHONY: layout rules
 layout:
 	@mkdir -p build/layout
 	@for block in $(BLOCKS); do \
-		rm -f build/layout/$$block.gds; \
+		rm -f build/layout/$$block.gds build/layout/$$block.lef; \
 		echo "magic layout/$$block.tcl"; \
 		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null >build/layout/$$block.log 2>&1; \
 		test -f build/layout/$$block.gds || { grep -i error build/layout/$$block.log; exit 1; }; \
+		case " $(RHIGH_BLOCKS) " in *" $$block "*) $(LAYOUT_PYTHON) layout/rhigh_layers.py build/layout/$$block.gds || exit 1;; esac; \
 	done
-	$(LAYOUT_PYTHON) layout/rhigh_layers.py build/layout/ota.gds
+	@test -f build/layout/durabiquad.lef || { echo "magic wrote no build/layout/durabiquad.lef"; exit 1; }
 
 # route capacitances of the drawn top for cells/loads.spice, from Magic's extraction of the top's own
 # wiring, outside CI since it takes about a quarter of an hour
