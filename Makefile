@@ -92,7 +92,8 @@ cm_mismatch: layout
 		'about = "as cm_rejection, for three mismatch samples at typical"' >build/cm_mismatch.toml
 	signoff sim build/cm_mismatch.toml cm_rejection --corner tt -j 2 --out build/cm_mismatch
 
-# picture of the drawn OTA for the documents
+# pictures of the drawn OTA and of the macro for the documents
 .PHONY: picture
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/ota.gds doc/ota_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/durabiquad.gds doc/durabiquad_layout.png

@@ -31,15 +31,36 @@ def fitted_ota(setup):
     return Ota.from_table(sweep, admittance=admittance)
 
 
+SIGNALS = {"x": ("xp", "xn"), "y": ("outp", "outn"), "input": ("inp", "inn")}
+
+
+def route_loads(loads):
+    """{node: (grounded per side, floating)} of the route loads, the mean of the two sides.
+
+    A coupling to a net that holds still (vss, vcm, ibias and the bias currents) counts as grounded. The
+    couplings between nodes, below a femtofarad in the drawn top, are left out, since the model's nodes
+    load only their own sides.
+    """
+    signals = {net for pair in SIGNALS.values() for net in pair}
+    found = {}
+    for name in ("x", "y"):
+        sides = []
+        for net in SIGNALS[name]:
+            sides.append(sum(value for key, value in loads.items()
+                             if (key == net) or (isinstance(key, tuple) and net in key and not set(key) & (signals - {net}))))
+        found[name] = (sum(sides) / 2, loads.get(tuple(sorted(SIGNALS[name])), 0.0))
+    return found
+
+
 def built_filter(setup, ota, code):
     """The model filter with the capacitance of the trim code, read from the netlist at the run's capacitor corner."""
     density = area_density(setup.header)
-    wires = wire_capacitance(setup.loads, setup.vcm)
+    wires = route_loads(wire_capacitance(setup.loads, setup.vcm))
     load = number(spice.LOAD_CAPACITANCE)
     grounded_x, floating_x = node_capacitance(setup.netlist, "cap_x", code, density, setup.temperature)
     grounded_y, floating_y = node_capacitance(setup.netlist, "cap_y", code, density, setup.temperature)
-    nodes = Nodes(grounded_x + wires["xp"], floating_x + wires.get(("xn", "xp"), 0.0),
-                  grounded_y + wires["outp"] + load, floating_y + wires.get(("outn", "outp"), 0.0))
+    nodes = Nodes(grounded_x + wires["x"][0], floating_x + wires["x"][1],
+                  grounded_y + wires["y"][0] + load, floating_y + wires["y"][1])
     return Filter(ota, nodes, setup.vcm, setup.temperature, number(spice.INPUT_RESISTANCE))
 
 

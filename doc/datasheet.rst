@@ -555,17 +555,105 @@ Before the input column was drawn as mirror images the rejection was 68.4 to 69.
 Layout and area
 ---------------
 
+The filter is one macro, ``durabiquad``, of 1600.3 by 570.2 um, whose GDS and LEF abstract ``make
+layout`` writes into build/layout. ``layout/durabiquad.tcl`` places the four OTAs, both arrays and the bias
+bank as drawn by their own scripts and draws every route between them by hand. The routes run on TopMetal1
+up and down and on TopMetal2 across, so they cross only at a via, and neither layer crosses an array, whose
+plates and columns use both. Each pin of a leaf is reached by a via stack from its Metal4 track, at a point
+above the OTA's Metal5 bus where Metal5 is free. The common-mode sense pins of every OTA join its outputs on
+Metal5 within the OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+   * - inp, inn, vcm, ibias
+     - left
+     - TopMetal2
+   * - outp, outn
+     - right
+     - TopMetal2
+   * - trim3 to trim0
+     - lower
+     - TopMetal1
+   * - vdd, vss
+     - lower left corner of their rings
+     - TopMetal2
+
+The OTAs stand in two rows, ota_in below ota_fb and ota_fwd below ota_q, and the channel between the rows
+carries the lines of node x, node y and vcm. The p and n lines of each node run side by side over one span
+between two vss shields at equal spaces, so their loads match except where each drops to its own pin. Both
+arrays sit between the columns of OTAs below the channel, with their p and n pins on their upper edges as
+mirror images, and the bias bank sits above the channel. The gaps beside the arrays hold the columns that
+lead their trim and supply pins out. The supplies are two rings around the blocks, vss inside vdd, and every
+block's supply pins fall to the ring on their own side of the channel.
+
+In each array the units of every part sit common-centroid, the p top plates in two opposite quarters and
+the n plates in the other two, inside a ring of dummy units, with the switch bank, inverters and keepers
+between the halves beside every trim group. A trim unit's top plate is on the node and its bottom plate,
+whose parasitic to substrate is larger (about 0.55% of a unit), on the switch, so that parasitic loads the
+node only through a deselected unit. The fixed units' bottom plates are on vss. The floating halves are
+placed as partners across the centre line. The bias bank draws each device as two equal halves and
+interdigitates the diode and its four copies about one centre, the rail devices in rows with ties between
+them and the cascodes in one row, with dummies at both ends.
+
+Every leaf and the macro are clean in the kit's DRC and match their schematics in LVS, each in a
+configuration of its own (signoff/ota.toml, bias.toml, cap_x.toml, cap_y.toml and macro.toml). The macro's
+LEF passes signoff's lef check. The layout rules that the project measures itself hold on every GDS (Results).
+
+The macro holds no fill, which belongs to the chip. ``make density`` runs signoff's density rules on it
+(density = true in a configuration of its own under build/, outside CI), and the macro misses nine of them,
+each a global minimum that the chip's fill must make up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Density of the macro
+     - Rule
+   * - Activ
+     - 8.34%
+     - 35 to 55% (AFil.g)
+   * - GatPoly
+     - 6.52%
+     - at least 15% (GFil.g)
+   * - Metal1
+     - 4.89%
+     - 35 to 60% (M1.j)
+   * - Metal2, Metal3, Metal4
+     - 0.46%, 0.77%, 0.81%
+     - 35 to 60% (M2.j to M4.j)
+   * - Metal5
+     - 13.01%
+     - 35 to 60% (M5.j)
+   * - TopMetal1, TopMetal2
+     - 8.47%, 5.00%
+     - 25 to 70% (TM1.c, TM2.c)
+
+Fill over the arrays and the channel adds capacitance to the integrating nodes, so the chip should keep
+it off the arrays' plates and the p and n lines, or fill both sides of each alike.
+
+Extraction changed two things. The drawn arrays' plates and routes add about 1.3% (cap_x) and 1.6% (cap_y)
+at code 0 and 0.5 and 0.65% at code 15 to their schematics' capacitance, which the law of the code would not
+absorb, so the small parts of the arrays are drawn smaller than a whole fraction of a unit by that much: the
+floating parts of cap_x by 48 fF and the fixed part of cap_y by 109 fF, as the comments beside them say. The
+route capacitances of the drawn top, from ``make routes``, replace the estimated wire loads in the benches'
+view (cells/loads.spice), each line naming the run. Capacitance-only extraction still leaves out the
+junction between each input well and the substrate, so the benches' view carries it as the kit's n-well
+diode with the drawn area and perimeter on each node that an input well sits on. A well has about 116 fF at
+0.5 V and 27 C (an AC run of the diode alone, whose figures the model's test of its well capacitance holds)
+and leaks about 3 pA at ff and 70 C (a dc run of the diode alone, outside CI). The macro's own bench adds the
+same diodes inside the extracted macro, on the nets that LVS names.
+
 The OTA is drawn by ``layout/ota.tcl`` from the kit's device generators, one finger a row. The two
 cross-coupled input pairs share one column of equal 1 um fingers, two for each small device and ten for
 each large one. The n-well of each input is split into two islands in the order inp, inn, inn, inp, and
 each device has half its fingers in each island of its well, mirrored about the column's centre. Both
 devices of each pair then share one centroid, so a linear gradient moves neither pair's offset and the
 level at which their third-order terms cancel stays put. The two wells have the same area (835.36 um2) and
-perimeter (164.4 um), and every island ends in dummies. Capacitance-only extraction leaves out the
-junction between each input well and the substrate, so the filter's netlist carries it as the kit's
-n-well diode with the drawn area and perimeter on each node that an input well sits on. A well has about
-116 fF at 0.5 V and 27 C (an AC run of the diode alone, whose figures the model's test of its well
-capacitance holds) and leaks about 3 pA at ff and 70 C (a dc run of the diode alone, outside CI).
+perimeter (164.4 um), and every island ends in dummies.
 
 The input column's two halves are drawn as mirror images. The rows of the inp well drain to the left and
 those of the inn well to the right, each routing channel holds one half's tracks in mirrored order, and
@@ -579,14 +667,28 @@ within 2 aF (``layout/mirror.py`` prints the table and fails on a miss).
 
    * - Part
      - Area
-   * - one OTA with its common-mode loop, drawn
+   * - the macro
+     - 912,450 um2
+   * - one OTA with its common-mode loop, drawn, four in the macro
      - 80,729 um2
-   * - MIM capacitors of the whole filter, cap_cmim plate area
-     - 50,817 um2
+   * - cap_x, drawn
+     - 92,438 um2
+   * - cap_y, drawn
+     - 43,316 um2
+   * - bias bank, drawn
+     - 10,802 um2
+   * - MIM capacitors, cap_cmim plate area of the schematic's units and parts
+     - 50,502 um2
+   * - MIM drawn, with the dummy rings
+     - 93,732 um2
    * - rhigh of the whole filter, resistor body (eight resistors of 0.5 um by 507 um)
      - 2,028 um2
 
-Area is reported only. The OTA's width is set by its 400 um rail devices, and its wiring is not packed.
+Area is reported only. The blocks fill 51% of the macro. The OTA's width is set by its 400 um rail
+devices, and its wiring is not packed.
+
+.. image:: durabiquad_layout.png
+   :width: 80%
 
 .. image:: ota_layout.png
    :width: 60%

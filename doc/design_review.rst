@@ -361,3 +361,63 @@ sample or seed was removed.
        the smaller ones within 2 aF (``layout/mirror.py``).
      - The project's row cm_rejection, at least 90 dB at 60 Hz at every corner with no mismatch, and
        ``tests/test_mirror.py``. Three mismatch samples at tt in the datasheet (``make cm_mismatch``).
+
+The whole filter drawn
+----------------------
+
+Drawing the bias bank, both arrays and the top raised the findings below, each with its failing case. No
+limit of the specification was eased. Rows named here are those of the configuration of the block that
+they judge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The filter's schematic held the estimated wire loads and the input wells' diodes in the cell that
+       is drawn, and signoff's LVS refuses a schematic with an ideal element ("the schematic holds ideal
+       elements", shown with one capacitor added to a copy of cells/ota.spice).
+     - blocks the macro's LVS
+     - durabiquad holds only what is drawn. The benches simulate durabiquad_loaded (cells/loads.spice),
+       which adds the route capacitances of the drawn top and the wells' junctions. The macro's own bench
+       adds the junctions inside the extracted macro, on the nets that LVS names.
+     - LVS of signoff/macro.toml. ``tests/test_trim.py``: the wells go inside an extracted top, and a top
+       without the nets of node x fails.
+   * - 29
+     - With parts of whole fractions of a unit, the extracted arrays sat above the law of the code at
+       code 0 by 1.28% (cap_x) and 1.63% (cap_y) at tt and 1.42% and 1.81% at fast_hot, from the plates'
+       and routes' parasitics.
+     - misses the arrays' 1%
+     - The floating parts of cap_x and the fixed part of cap_y are drawn smaller by that excess, as the
+       comments beside them say.
+     - Rows cap_x_law and cap_y_law (each side at codes 0 and 15, at least -1% and at most 1%) and
+       cap_x_balance and cap_y_balance (p against n within 0.1%), on the extracted arrays at every corner.
+   * - 30
+     - The bias bank's copies run 1.5 to 1.9% low at fast_hot. Each 300 um2 rail gate leaks about 63 pA at
+       ff and 70 C, 2.7% of ibias for the five, which the diode does not see. Drawing each device as two
+       halves took another 0.5%.
+     - lesser, thin margin
+     - Not changed in this stage. The row holds at 0.9815 against 0.98, and the figure stands beside the
+       devices in cells/bias.spice. Less rail gate area, or a copy of the gate current fed to the diode,
+       would widen the margin.
+     - Row bias_copy (signoff/bias.toml): each output over ibias within 2%, on OTA bias diodes and held at
+       0.45 and 0.79 V.
+   * - 31
+     - Magic's extraction of the top's own wiring, which gives the route capacitances, took 16.5 minutes on
+       one core, too long for every CI run, so the benches' route loads can lag a later change of the top.
+     - lesser
+     - ``make routes`` prints them outside CI, and each line of cells/loads.spice names its run.
+     - Row macro_f3db (signoff/macro.toml), whose bench simulates the whole macro as extracted in CI, with
+       every route as drawn.
+   * - 32
+     - The macro misses nine of the kit's global density rules, from 0.46% of Metal2 against 35% to 8.34%
+       of Activ against 35% (``make density``).
+     - none for the macro, fill belongs to the chip
+     - The datasheet gives every figure and asks that fill keep off the arrays' plates and the lines of the
+       nodes, or cover both sides of each alike.
+     - ``make density``, whose figures the datasheet records.

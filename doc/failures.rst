@@ -399,3 +399,50 @@ are placed in the order XT1P, XT1N, XT2P, XT2N. A track that ended at the bottom
 between inp and drainn, and closing the bus group with the mirror taps alone moved 7.6 fF onto mirrorn, so
 the group ends with mirrorp and mirrorn, on quiet nets. Every coupling of inp above 0.1 fF now equals its
 mirror of inn within 0.4%, and the rejection is 106 to 110 dB (cm_rejection bench at the three corners).
+
+Arrays above their law once drawn
+---------------------------------
+
+The first drawn arrays sat 3.1% above the law of the code at code 0 and 1.06% at code 15 (cap_x, tt). The
+switch bank lay at the bottom, p and n TopMetal2 lines ran in the gaps between rows, the trim units were
+spread with tracks between them, and p and n plate rows stood side by side 0.6 um apart, so every unit's edge
+faced a plate of another net. The arrays were redrawn in quarters, with the switch bank between the halves,
+each group's plates joined on TopMetal1 and the rows banded by side, which left 1.28% and 0.50%. Whole-unit
+parts still sat 1.28% (cap_x) and 1.63% (cap_y) above the law at code 0 at tt, and 1.42% and 1.81% at
+fast_hot. Capacitance that every code carries cannot be drawn away, so the floating parts of cap_x are drawn
+48 fF and the fixed part of cap_y 109 fF smaller than their whole fractions of a unit.
+
+Plates shorted across the array
+-------------------------------
+
+LVS of cap_x found p and n shorted. On the right half the p rows lie beyond the n rows, so the stubs that
+reach them from above and from below met in the same column. The two stubs are now 4 um apart.
+
+Switches without contacts
+-------------------------
+
+The kit's nMOS generator at 0.15 um wide and 0.13 um long put the source and drain Via1 too close to the
+gate's (V1.b, M1.b). The arrays' switches and inverters are generated without source and drain vias, which
+the script places beside the devices, and their Metal1 pads are widened to the minimum area.
+
+Vias that Magic did not write
+-----------------------------
+
+Some nets of the arrays were open although DRC was clean. A via area smaller than Magic's border for its
+type, 0.5 um a side for TopVia2, writes no cut. The arrays now paint TopVia2 areas of 2 um and TopVia1 areas
+of 1 um.
+
+A procedure that replaced a Magic command
+-----------------------------------------
+
+The bias bank's script stopped with "wrong # args" and wrote an almost empty cell, since a procedure named
+``units`` replaced Magic's own command of that name. It is named ``halves`` now.
+
+Outputs shorted to vss at the top
+---------------------------------
+
+LVS of the first whole macro found outp, outn and vss shorted. The top placed the arrays at fixed
+coordinates, and cap_y had grown by 20 um since, so the TopMetal2 stubs of its p and n pins ran from the
+pins, now inside the channel, across the vss shields and the lines of node x. The top now reads each leaf's
+drawn size and places the arrays with their upper edges just below the channel, and the columns of their
+pins in the gaps beside them.

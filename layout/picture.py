@@ -3,8 +3,8 @@ import sys
 
 import klayout.lay as lay
 
-# doc/ota_layout.png is drawn by KLayout's LayoutView from the built GDS with the kit's
-# layer colours: $PYTHON_EXE layout/picture.py build/layout/ota.gds doc/ota_layout.png
+# doc/ota_layout.png and doc/durabiquad_layout.png are drawn by KLayout's LayoutView from the built GDS
+# with the kit's layer colours, by `make picture`.
 gds, png = sys.argv[1], sys.argv[2]
 view = lay.LayoutView()
 view.load_layout(gds, True)

@@ -306,3 +306,11 @@ def test_an_array_whose_sides_differ_fails(tmp_path):
     path.write_text((CASES / "capacitor_array.spice").read_text().replace(".ends array", "Cw0 p vss 20f\n.ends array"))
     with pytest.raises(ModelError, match="not symmetric"):
         node_capacitance(path, "array", 0, density, 27.0)
+
+
+def test_route_loads_ground_quiet_nets_and_leave_out_other_nodes():
+    loads = {"xp": 50e-15, "xn": 52e-15, ("xn", "xp"): 36e-15, ("vcm", "xp"): 1e-15, ("ib_q", "xn"): 1e-15,
+             ("outn", "xn"): 0.3e-15, "outp": 80e-15, "outn": 82e-15, ("outn", "outp"): 40e-15}
+    found = model_bench.route_loads(loads)
+    assert found["x"] == pytest.approx((52e-15, 36e-15), rel=1e-12)
+    assert found["y"] == pytest.approx((81e-15, 40e-15), rel=1e-12)

@@ -122,13 +122,43 @@ durabiquad4, the fourth-order version that the specification names as later work
 
 ## Area
 
+The whole filter is one macro of 1600.3 by 570.2 um, drawn by `layout/durabiquad.tcl` around the leaves
+that `layout/ota.tcl`, `layout/bias.tcl`, `layout/cap_x.tcl` and `layout/cap_y.tcl` draw from the kit's
+device generators. Magic writes its GDS and its LEF abstract (build/layout/durabiquad.lef), whose pins are
+TopMetal2 and TopMetal1 at the edges and whose other shapes are obstructions.
+
 | Part | Area |
 |---|---|
-| one OTA with its common-mode loop, drawn (ota.area_um2) | 80,729 um2 |
-| MIM capacitors of the whole filter, cap_cmim plate area | 50,817 um2 |
+| the macro, durabiquad.area_um2 | 912,450 um2 |
+| one OTA with its common-mode loop (ota.area_um2), four in the macro | 80,729 um2 |
+| cap_x, drawn | 92,438 um2 |
+| cap_y, drawn | 43,316 um2 |
+| bias bank, drawn | 10,802 um2 |
+| MIM capacitors, cap_cmim plate area of the schematic's units and parts | 50,502 um2 |
+| MIM drawn, with the dummy rings | 93,732 um2 |
 | rhigh of the whole filter, resistor body (eight resistors of 0.5 um by 507 um) | 2,028 um2 |
 
-Area is reported only. The OTA's width is set by its 400 um rail devices, and its wiring is not packed.
+Area is reported only. The blocks fill 51% of the macro. The OTA's width is set by its 400 um rail
+devices, and the gaps between the blocks hold the columns of the arrays' pins.
+
+The four OTAs stand in two rows, ota_in below ota_fb on the left and ota_fwd below ota_q on the right, with
+the upper ones 5 um to the right so that no route of one runs beside a route of the other on the same
+track. Both arrays sit between the columns of OTAs, below the channel between the rows, and the bias bank
+above it. The routes run on TopMetal1 up and down and on TopMetal2 across, so they cross only where a via
+joins them, and neither crosses an array. The p and n lines of each node run side by side through the
+channel, over one span, between two vss shields at equal spaces, so that both see the same neighbours.
+Inputs, vcm and ibias enter on the left edge, the outputs leave on the right and the trim pins on the lower
+edge. The supplies are two rings around the blocks, vss inside vdd. The route capacitances of the drawn top
+come from Magic's extraction of the top's own wiring (`make routes`) and load the benches' view of the
+filter in cells/loads.spice.
+
+In each array the units of every part sit common-centroid, the p top plates in two opposite quarters and the
+n plates in the other two, inside a ring of dummy units. The switch bank with its inverters and keepers runs
+between the halves, beside every trim group's plates. The floating halves are placed as partners across the
+centre line. The bias bank interdigitates the diode and its four copies, each drawn as two halves, in rows
+of rail devices and of cascodes with dummies at both ends and ties between the rows.
+
+![drawn macro](doc/durabiquad_layout.png)
 
 The OTA is drawn by `layout/ota.tcl` from the kit's device generators, one device finger a row. The two
 cross-coupled input pairs share one column of equal 1 um fingers, two for each small device and ten for
@@ -170,14 +200,17 @@ within 2 aF (`layout/mirror.py` prints the table and fails on a miss).
 | cells/ota.spice | the OTA with its common-mode loop and bias diodes |
 | cells/bias.spice | mirror bank from ibias to the four OTA currents |
 | cells/cap_x.spice, cells/cap_y.spice | integrating capacitors with the trim array and the trim pins' keepers |
-| cells/durabiquad.spice | the filter, and its estimated wire loads and input-well junctions in a subcircuit of their own |
-| layout/ota.tcl | the Magic script that draws the OTA from the kit's device generators |
-| layout/rhigh_layers.py, layout/picture.py | the layers that Magic leaves out of rhigh, and the picture of the layout |
+| cells/durabiquad.spice | the filter as drawn: the macro durabiquad and its core, whose common-mode sense pins a bench can part from the nodes |
+| cells/loads.spice | the benches' view of the filter, with the route capacitances of the drawn top and the input wells' junctions, which LVS would refuse in the drawn cell |
+| layout/ota.tcl, layout/bias.tcl, layout/cap_x.tcl, layout/cap_y.tcl | the Magic scripts that draw the leaves from the kit's device generators, the arrays' shared procedures in layout/array.tcl |
+| layout/durabiquad.tcl, layout/draw.tcl | the Magic script that places the leaves, draws the routes, pins and supply rings of the macro and writes its GDS and LEF |
+| layout/routes.tcl, layout/routes.py | the extraction of the top's own wiring and the table of route capacitances that `make routes` prints |
+| layout/rhigh_layers.py, layout/picture.py | the layers that Magic leaves out of rhigh, and the pictures of the layouts |
 | layout/rules.py | the project's own measure of LU.b and the wide-line spaces, run by signoff as the rules bench |
 | layout/mirror.py | the couplings of inp in the extracted OTA against their mirrors of inn, which fails on a miss |
 | model/ | the Python model: the OTA's fitted currents and dynamics, the capacitances read from the netlist, and the filter |
 | benches/ | the benches that print the figures (among them the converter's sampler, the vcm pin, the power-up with open trim pins, the rejection of input common mode and the code step), the measurement code they share, the OTA's sweeps for the model, the crossings and the datasheet's curves |
-| signoff/ | the two sign-off configurations, the specification's limits and the list of open items |
+| signoff/ | the sign-off configurations (the filter's benches, the OTA, the bias bank, each array and the whole macro), the specification's limits and the list of open items |
 | tests/ | unit tests of the measurement code and the model, their inputs in tests/cases (the OTA tables written by tests/cases/ota_sweeps.py, and two tt sweeps of the OTA, one of them stepped, written by tests/cases/stepped_sweeps.py from runs of the prediction bench), and the planted faults in tests/faults |
 | doc/datasheet.rst | the datasheet: design, pins, operating conditions, results per corner, the interfaces, layout, curves, long records of the model, and the changes from the published OTA |
 | doc/design_review.rst | the reviews of the plan and of the changes to it, and what covers each finding |
@@ -190,7 +223,7 @@ within 2 aF (`layout/mirror.py` prints the table and fails on a miss).
 |---|---|
 | ngspice 45 | every simulation |
 | IHP SG13G2 kit under `PDK_ROOT` | device models (sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim), Magic's device generators |
-| Magic | the layout of the OTA |
+| Magic | the layout of every block and of the macro, its LEF, and the extraction of its routes |
 | KLayout's Python module (`PYTHON_EXE`) | the rhigh layers, the picture and the rule script |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | benches, measurement code, the model, its plots and the tests |
 | GNU make | the commands below |
@@ -201,11 +234,12 @@ failed is on the list in `signoff/pending`.
 
 ## Use
 
-`make` installs the Python packages where they are missing, draws the OTA, runs the filter at typical and
-prints the chosen trim code, the -3 dB frequency and the response. `make layout` draws the OTA into
-build/layout/ota.gds, `make rules` measures it, and `make picture` renews doc/ota_layout.png. `make test`
-draws the layout, runs the unit tests with pytest and then `signoff run` on every configuration in
-`signoff/`, whose rules bench measures the layout, and prints each configuration's CPU time after its run.
+`make` installs the Python packages where they are missing, draws the layout, runs the filter at typical
+and prints the chosen trim code, the -3 dB frequency and the response. `make layout` draws every leaf and
+then the macro into build/layout, with the macro's LEF, `make rules` measures every GDS, and `make picture`
+renews doc/ota_layout.png and doc/durabiquad_layout.png. `make test` draws the layout, runs the unit tests
+with pytest and then `signoff run` on every configuration in `signoff/`, whose rules bench measures the
+layout, and prints each configuration's CPU time after its run.
 The continuous integration script `.ci/run` runs `make` and `make test` and prints `signoff/pending`.
 
 These targets run outside CI, and the datasheet keeps their results. `make crossings` runs the blocks'
@@ -213,4 +247,5 @@ shortest benches at the crossings. `make plots` runs the datasheet's benches and
 and draws doc/response.png, doc/thd_level.png, doc/noise.png and doc/startup.png. `make samplers` runs the
 converter's sampler kinds that reset their plates, `make codestep` steps the trim code between 7 and 8
 through kit inverters, each at the three corners, and `make cm_mismatch` gives the rejection of input common
-mode for three mismatch samples at tt.
+mode for three mismatch samples at tt. `make routes` extracts the drawn top's own wiring and prints the route
+capacitances that cells/loads.spice holds, and `make density` runs signoff's density rules on the macro.
