@@ -43,13 +43,13 @@ layout:
 	done
 	@test -f build/layout/durabiquad.lef || { echo "magic wrote no build/layout/durabiquad.lef"; exit 1; }
 
-# route capacitances of the drawn top for cells/loads.spice, from Magic's extraction of the top's own
-# wiring, outside CI since it takes about a quarter of an hour
+# route capacitances of the drawn top for cells/loads.spice: the flat extraction of the macro less each
+# leaf's own, as signoff extracts them
 .PHONY: routes
 routes: layout
-	@mkdir -p build/routes
-	cd build/routes && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routes.tcl </dev/null >magic.log 2>&1
-	$(PYTHON) layout/routes.py build/routes/durabiquad.spice --run "make routes at $$(git rev-parse --short HEAD)"
+	signoff extract signoff/macro.toml durabiquad
+	@for leaf in ota bias cap_x cap_y; do signoff extract signoff/$$leaf.toml $$leaf || exit 1; done
+	$(PYTHON) layout/routes.py --run "make routes on the layout of $$(git log -1 --format=%h -- layout)"
 
 # signoff's density rules on the drawn top, outside CI: metal fill belongs to the chip
 .PHONY: density

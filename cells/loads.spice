@@ -13,21 +13,30 @@ xroutes inp inn outp outn xp xn vcm ibias ib_in ib_fb ib_fwd ib_q vss routes
 xwells inp inn outp outn xp xn vss wells
 .ends durabiquad_core_loaded
 
-* Estimated wire loads of the nets between blocks, until the top is drawn and extracted.
-* Each value is about 0.1 fF/um of Metal2 over a route of the length the floorplan gives the net.
+* Route capacitances of the drawn top: the flat extraction of the macro less each leaf's own, from
+* layout/routes.py. A route's coupling to a leaf's inner net or to a quiet net counts as a load to vss, and
+* the couplings between the nodes stay.
 .subckt routes inp inn outp outn xp xn vcm ibias ib_in ib_fb ib_fwd ib_q vss
-cinp inp vss 20f $ pad side to two wells of ota_in
-cinn inn vss 20f $ as cinp
-cxp xp vss 60f $ ota_in, ota_fb, ota_fwd wells and cap_x, about 600 um
-cxn xn vss 60f $ as cxp
-coutp outp vss 60f $ ota_fwd, ota_q, ota_fb wells, cap_y and the output pin
-coutn outn vss 60f $ as coutp
-cvcm vcm vss 100f $ pin to the four OTAs and the 16 switch pairs of both arrays, about 1000 um
-cibias ibias vss 20f $ bias pin to the bank
-cib_in ib_in vss 40f $ bank to ota_in, about 400 um
-cib_fb ib_fb vss 40f $ as cib_in
-cib_fwd ib_fwd vss 40f $ as cib_in
-cib_q ib_q vss 40f $ as cib_in
+cvcm_vss vcm vss 211.354f $ make routes on the layout of 597f885
+coutn_vss outn vss 156.202f $ make routes on the layout of 597f885
+coutp_vss outp vss 151.951f $ make routes on the layout of 597f885
+cxn_vss xn vss 97.837f $ make routes on the layout of 597f885
+cxp_vss xp vss 94.801f $ make routes on the layout of 597f885
+cib_in_vss ib_in vss 90.676f $ make routes on the layout of 597f885
+cib_fb_vss ib_fb vss 88.101f $ make routes on the layout of 597f885
+coutn_outp outn outp 65.557f $ make routes on the layout of 597f885
+cibias_vss ibias vss 61.656f $ make routes on the layout of 597f885
+cxn_xp xn xp 51.605f $ make routes on the layout of 597f885
+cib_fwd_vss ib_fwd vss 47.652f $ make routes on the layout of 597f885
+cib_q_vss ib_q vss 44.780f $ make routes on the layout of 597f885
+cinn_vss inn vss 22.695f $ make routes on the layout of 597f885
+cinp_vss inp vss 21.553f $ make routes on the layout of 597f885
+coutn_xn outn xn 0.497f $ make routes on the layout of 597f885
+coutn_xp outn xp 0.475f $ make routes on the layout of 597f885
+coutp_xn outp xn 0.452f $ make routes on the layout of 597f885
+coutp_xp outp xp 0.452f $ make routes on the layout of 597f885
+cinn_inp inn inp 0.269f $ make routes on the layout of 597f885
+* 1 couplings below 0.01 fF left out, 0.0000 fF in all
 .ends routes
 
 * The extraction of a drawn OTA holds no n-well junction, so each input well gets the kit's n-well to

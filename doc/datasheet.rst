@@ -639,8 +639,10 @@ Extraction changed two things. The drawn arrays' plates and routes add about 1.3
 at code 0 and 0.5 and 0.65% at code 15 to their schematics' capacitance, which the law of the code would not
 absorb, so the small parts of the arrays are drawn smaller than a whole fraction of a unit by that much: the
 floating parts of cap_x by 48 fF and the fixed part of cap_y by 109 fF, as the comments beside them say. The
-route capacitances of the drawn top, from ``make routes``, replace the estimated wire loads in the benches'
-view (cells/loads.spice), each line naming the run. Capacitance-only extraction still leaves out the
+route capacitances of the drawn top replace the estimated wire loads in the benches' view
+(cells/loads.spice), each line naming the run. ``make routes`` takes them as the flat extraction of the
+macro less each leaf's own: about 95 fF to ground on each side of node x and 52 fF between its sides, 152
+to 156 fF and 66 fF on node y, which runs to the right edge, and 211 fF on vcm. Capacitance-only extraction still leaves out the
 junction between each input well and the substrate, so the benches' view carries it as the kit's n-well
 diode with the drawn area and perimeter on each node that an input well sits on. A well has about 116 fF at
 0.5 V and 27 C (an AC run of the diode alone, whose figures the model's test of its well capacitance holds)

@@ -408,12 +408,14 @@ they judge.
      - Row bias_copy (signoff/bias.toml): each output over ibias within 2%, on OTA bias diodes and held at
        0.45 and 0.79 V.
    * - 31
-     - Magic's extraction of the top's own wiring, which gives the route capacitances, took 16.5 minutes on
-       one core, too long for every CI run, so the benches' route loads can lag a later change of the top.
+     - The estimated wire loads were 60 fF on each side of node x and of node y. The drawn top adds 95 to
+       98 fF to ground on the sides of node x and 52 fF between them, and 152 to 156 fF and 66 fF on node
+       y, whose lines run to the right edge.
      - lesser
-     - ``make routes`` prints them outside CI, and each line of cells/loads.spice names its run.
-     - Row macro_f3db (signoff/macro.toml), whose bench simulates the whole macro as extracted in CI, with
-       every route as drawn.
+     - The benches' view carries the route capacitances from ``make routes``, the flat extraction of the
+       macro less each leaf's own, and each line of cells/loads.spice names its run.
+     - Every row of signoff/durabiquad.toml on that view, and row macro_f3db (signoff/macro.toml), whose
+       bench simulates the whole macro as extracted in CI, with every route as drawn.
    * - 32
      - The macro misses nine of the kit's global density rules, from 0.46% of Metal2 against 35% to 8.34%
        of Activ against 35% (``make density``).

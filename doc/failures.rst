@@ -446,3 +446,12 @@ coordinates, and cap_y had grown by 20 um since, so the TopMetal2 stubs of its p
 pins, now inside the channel, across the vss shields and the lines of node x. The top now reads each leaf's
 drawn size and places the arrays with their upper edges just below the channel, and the columns of their
 pins in the gaps beside them.
+
+Route capacitances below zero
+-----------------------------
+
+The first route capacitances came from Magic's hierarchical extraction of the top, whose own netlist holds
+what its wiring adds. It took 16.5 minutes on one core, and gave node x -55 fF to ground once the arrays
+were placed, since Magic takes the capacitance of a leaf's shapes that a route covers back at the top as a
+negative capacitor. The routes are now the flat extraction of the macro less each leaf's own extraction,
+net by net, as signoff makes both, in about two minutes.

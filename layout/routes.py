@@ -1,92 +1,145 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
 # ports of the routes subcircuit in cells/loads.spice, the nets that the top's routes join
 NETS = ("inp", "inn", "outp", "outn", "xp", "xn", "vcm", "ibias", "ib_in", "ib_fb", "ib_fwd", "ib_q", "vss")
 
-# nets that hold still at signal frequencies, to which a route's coupling counts as a load to ground
-QUIET = ("vss", "vdd")
+# nets whose couplings to each other the routes subcircuit keeps, every other coupling counting as a load to vss
+SIGNALS = ("inp", "inn", "outp", "outn", "xp", "xn")
 
-VALUE = re.compile(r"^([0-9.eE+-]+)([fpa]?)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18}
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class RouteError(Exception):
     pass
 
 
-def body(text, top):
-    """The element lines of the top's subcircuit, continuation lines joined."""
-    lines, inside = [], False
+def lines_of(text, name):
+    """The ports and element lines of one subcircuit, continuation lines joined and comments dropped."""
+    joined = []
     for line in text.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", top]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return lines
-        elif inside and line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif inside:
-            lines.append(line)
-    raise RouteError(f"no whole subcircuit {top}")
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line.split("$")[0])
+    ports, body = None, []
+    for line in joined:
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            ports = words[2:]
+        elif ports is not None and words[:1] == [".ends"]:
+            return ports, body
+        elif ports is not None and words and not words[0].startswith("*"):
+            body.append(words)
+    raise RouteError(f"no whole subcircuit {name}")
 
 
-def capacitance(text):
-    found = VALUE.match(text)
-    if not found:
-        raise RouteError(f"'{text}' is not a capacitance")
-    return float(found[1]) * SCALE[found[2]]
+def value(text):
+    number = text.rstrip("afpnum")
+    try:
+        return float(number) * SUFFIXES[text[len(number):]]
+    except (ValueError, KeyError):
+        raise RouteError(f"'{text}' is not a capacitance") from None
 
 
-def routes(text, top="durabiquad"):
-    """{(net, net): F} of the top's own capacitors between the route nets, to vss for everything else.
-
-    A net of a leaf (named leaf/net) or of the supplies holds still, so a route's coupling to it counts as a
-    load to vss. Couplings between two route nets stay as they are.
-    """
+def capacitors(text, name):
+    """{(net, net): F} of the capacitors of one subcircuit, each pair in sorted order."""
     found = {}
-    for line in body(text, top):
-        words = line.split()
-        if not words or not words[0].lower().startswith("c"):
-            continue
-        if len(words) < 4:
-            raise RouteError(f"'{line}' is no capacitor")
-        ends = []
-        for net in words[1:3]:
-            if net in NETS:
-                ends.append(net)
-            elif "/" in net or net in QUIET:
-                ends.append("vss")
+    for words in lines_of(text, name)[1]:
+        if words[0].startswith("c"):
+            if len(words) < 4:
+                raise RouteError(f"'{' '.join(words)}' in {name} is no capacitor")
+            key = tuple(sorted(words[1:3]))
+            found[key] = found.get(key, 0.0) + value(words[3])
+    return found
+
+
+def leaves(schematic, cells):
+    """(cell, {port: net of the top}) of every leaf instance below the top durabiquad of the schematic."""
+    found = []
+
+    # The flat extraction names a net of an instance x1 below the top x1_net, as the walk does.
+    def walk(path, name, nets):
+        ports, body = lines_of(schematic, name)
+        here = dict(zip(ports, nets))
+        for words in body:
+            if not words[0].startswith("x"):
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            model, pins = nodes[-1], [here.get(node, f"{path}{node}") for node in nodes[:-1]]
+            if model in cells:
+                found.append((model, dict(zip(cells[model][0], pins))))
             else:
-                raise RouteError(f"{net} is no route of the top, no leaf's net and no supply")
-        if ends[0] == ends[1]:
+                walk(f"{path}{words[0]}_", model, pins)
+
+    ports, _ = lines_of(schematic, "durabiquad")
+    walk("", "durabiquad", ports)
+    return found
+
+
+def routes(top, schematic, extracted):
+    """{(net, net): F} that the top's routes add to the extracted leaves, the rest of a net's total to vss.
+
+    The flat extraction of the top holds every capacitor of every net, and each leaf's own extraction those
+    of its part of the nets, so the difference is what the routes add. A capacitor within a leaf between two
+    of its pins that the top joins into one net is no load and is left out of both.
+    """
+    flat = capacitors(top, "durabiquad")
+    instances = leaves(schematic, {name: lines_of(text, name) for name, text in extracted.items()})
+    own = {name: capacitors(text, name) for name, text in extracted.items()}
+
+    def total(pairs, net_of):
+        sums, couplings = {}, {}
+        for (first, second), capacitance in pairs.items():
+            ends = (net_of(first), net_of(second))
+            if ends[0] == ends[1]:
+                continue
+            for end in ends:
+                sums[end] = sums.get(end, 0.0) + capacitance
+            if set(ends) <= set(SIGNALS):
+                key = tuple(sorted(ends))
+                couplings[key] = couplings.get(key, 0.0) + capacitance
+        return sums, couplings
+
+    flat_sums, flat_couplings = total(flat, lambda net: net)
+    leaf_sums, leaf_couplings = {}, {}
+    for number, (cell, pins) in enumerate(instances):
+        sums, couplings = total(own[cell], lambda net: pins.get(net, f"leaf{number}/{net}"))
+        for net, capacitance in sums.items():
+            leaf_sums[net] = leaf_sums.get(net, 0.0) + capacitance
+        for key, capacitance in couplings.items():
+            leaf_couplings[key] = leaf_couplings.get(key, 0.0) + capacitance
+
+    found = {}
+    for key, capacitance in flat_couplings.items():
+        found[key] = capacitance - leaf_couplings.get(key, 0.0)
+    for net in NETS:
+        if net == "vss":
             continue
-        key = tuple(sorted(ends, key=NETS.index))
-        found[key] = found.get(key, 0.0) + capacitance(words[3])
-    if not found:
-        raise RouteError(f"{top} holds no capacitor")
+        if net not in flat_sums:
+            raise RouteError(f"the extracted top has no capacitor on {net}")
+        coupled = sum(capacitance for key, capacitance in found.items() if net in key)
+        found[(net, "vss")] = flat_sums[net] - leaf_sums.get(net, 0.0) - coupled
     return found
 
 
 def main():
-    parser = argparse.ArgumentParser(description="The route capacitances of an extracted top, as SPICE lines.")
-    parser.add_argument("netlist")
-    parser.add_argument("--run", required=True, help="the run that made the netlist, named in each line's comment")
+    parser = argparse.ArgumentParser(description="The route capacitances of the extracted top, as SPICE lines.")
+    parser.add_argument("--top", default="build/extracted/durabiquad.spice")
+    parser.add_argument("--schematic", default="cells/durabiquad.spice")
+    parser.add_argument("--run", required=True, help="the run that made the netlists, named in each line's comment")
     parser.add_argument("--least", type=float, default=0.01e-15, help="couplings below this many F are left out")
     arguments = parser.parse_args()
-    found = routes(Path(arguments.netlist).read_text())
-    for (first, second), value in sorted(found.items(), key=lambda item: -item[1]):
-        if value >= arguments.least:
-            print(f"c{first}_{second} {first} {second} {value * 1e15:.3f}f $ {arguments.run}")
-
-    # Where a route covers a leaf, Magic takes the leaf's shielded capacitance back at the top as a
-    # negative capacitor. The leaves' own extractions keep theirs, so these are left out and named.
-    for (first, second), value in sorted(found.items()):
-        if value < 0:
-            print(f"* {first} to {second} {value * 1e15:.3f} fF, a correction of the leaves' own, left out")
-    small = [value for value in found.values() if 0 <= value < arguments.least]
+    extracted = {name: Path(f"build/extracted/{name}.spice").read_text() for name in ("ota", "bias", "cap_x", "cap_y")}
+    found = routes(Path(arguments.top).read_text(), Path(arguments.schematic).read_text(), extracted)
+    for (first, second), capacitance in sorted(found.items(), key=lambda item: -item[1]):
+        if capacitance >= arguments.least:
+            print(f"c{first}_{second} {first} {second} {capacitance * 1e15:.3f}f $ {arguments.run}")
+    for (first, second), capacitance in sorted(found.items()):
+        if capacitance < 0:
+            raise RouteError(f"the routes take {-capacitance * 1e15:.3f} fF from {first} to {second}")
+    small = [capacitance for capacitance in found.values() if capacitance < arguments.least]
     print(f"* {len(small)} couplings below {arguments.least * 1e15:g} fF left out, {sum(small) * 1e15:.4f} fF in all")
 
 

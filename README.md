@@ -148,9 +148,9 @@ above it. The routes run on TopMetal1 up and down and on TopMetal2 across, so th
 joins them, and neither crosses an array. The p and n lines of each node run side by side through the
 channel, over one span, between two vss shields at equal spaces, so that both see the same neighbours.
 Inputs, vcm and ibias enter on the left edge, the outputs leave on the right and the trim pins on the lower
-edge. The supplies are two rings around the blocks, vss inside vdd. The route capacitances of the drawn top
-come from Magic's extraction of the top's own wiring (`make routes`) and load the benches' view of the
-filter in cells/loads.spice.
+edge. The supplies are two rings around the blocks, vss inside vdd. The route capacitances of the drawn top,
+the flat extraction of the macro less each leaf's own (`make routes`), load the benches' view of the filter
+in cells/loads.spice.
 
 In each array the units of every part sit common-centroid, the p top plates in two opposite quarters and the
 n plates in the other two, inside a ring of dummy units. The switch bank with its inverters and keepers runs
@@ -204,7 +204,7 @@ within 2 aF (`layout/mirror.py` prints the table and fails on a miss).
 | cells/loads.spice | the benches' view of the filter, with the route capacitances of the drawn top and the input wells' junctions, which LVS would refuse in the drawn cell |
 | layout/ota.tcl, layout/bias.tcl, layout/cap_x.tcl, layout/cap_y.tcl | the Magic scripts that draw the leaves from the kit's device generators, the arrays' shared procedures in layout/array.tcl |
 | layout/durabiquad.tcl, layout/draw.tcl | the Magic script that places the leaves, draws the routes, pins and supply rings of the macro and writes its GDS and LEF |
-| layout/routes.tcl, layout/routes.py | the extraction of the top's own wiring and the table of route capacitances that `make routes` prints |
+| layout/routes.py | the route capacitances of the drawn top, the flat extraction of the macro less each leaf's own, which `make routes` prints |
 | layout/rhigh_layers.py, layout/picture.py | the layers that Magic leaves out of rhigh, and the pictures of the layouts |
 | layout/rules.py | the project's own measure of LU.b and the wide-line spaces, run by signoff as the rules bench |
 | layout/mirror.py | the couplings of inp in the extracted OTA against their mirrors of inn, which fails on a miss |
@@ -247,5 +247,5 @@ shortest benches at the crossings. `make plots` runs the datasheet's benches and
 and draws doc/response.png, doc/thd_level.png, doc/noise.png and doc/startup.png. `make samplers` runs the
 converter's sampler kinds that reset their plates, `make codestep` steps the trim code between 7 and 8
 through kit inverters, each at the three corners, and `make cm_mismatch` gives the rejection of input common
-mode for three mismatch samples at tt. `make routes` extracts the drawn top's own wiring and prints the route
+mode for three mismatch samples at tt. `make routes` extracts the macro and its leaves and prints the route
 capacitances that cells/loads.spice holds, and `make density` runs signoff's density rules on the macro.
