@@ -1,3 +1,5 @@
+source layout/draw.tcl
+
 # spaces and shifts in um, and the TopMetal1 cover of dummies and floating plates in percent
 set rowgap 1.2
 set columngap 1.2
@@ -12,10 +14,6 @@ set bandspace 2.0
 set ringgap 3.0
 set floatinggap 2.0
 set tabshift 4.0
-
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
 
 # Shapes are drawn about the centre line and the middle of the lowest dummy row, and moved to the cell's
 # own origin by the offsets that the plan gives.
@@ -358,6 +356,23 @@ for {set r 0} {$r <= $toprow} {incr r} {
     }
 }
 
+# the slots that links join to those already reached
+proc reach {reached links} {
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach link $links {
+            lassign $link a b
+            if {[dict exists $reached $a] != [dict exists $reached $b]} {
+                dict set reached $a 1
+                dict set reached $b 1
+                set changed 1
+            }
+        }
+    }
+    return $reached
+}
+
 # Every bottom plate on vss reaches a dummy beside the bank, which the bank ties to vss.
 set reached [dict create]
 foreach c [list 0 $last] {
@@ -365,18 +380,7 @@ foreach c [list 0 $last] {
         dict set reached "$r,$c" 1
     }
 }
-set changed 1
-while {$changed} {
-    set changed 0
-    foreach link $links {
-        lassign $link a b
-        if {[dict exists $reached $a] != [dict exists $reached $b]} {
-            dict set reached $a 1
-            dict set reached $b 1
-            set changed 1
-        }
-    }
-}
+set reached [reach $reached $links]
 foreach name [array names slot] {
     if {[lindex [nets $slot($name)] 1] eq "vss" && ![dict exists $reached $name]} {
         error "slot $name does not reach vss"
@@ -575,19 +579,7 @@ foreach net {p n} c [list $leftmiddle $rightmiddle] {
 # Each side's top plates must reach its pin through its blocks and the bridge.
 foreach net {p n} c [list $leftmiddle $rightmiddle] {
     dict lappend joined $net "$upperrow,$c $below,[expr {$last - $c}]"
-    set reached [dict create "[expr {$toprow - 1}],$c" 1]
-    set changed 1
-    while {$changed} {
-        set changed 0
-        foreach link [dict get $joined $net] {
-            lassign $link a b
-            if {[dict exists $reached $a] != [dict exists $reached $b]} {
-                dict set reached $a 1
-                dict set reached $b 1
-                set changed 1
-            }
-        }
-    }
+    set reached [reach [dict create "[expr {$toprow - 1}],$c" 1] [dict get $joined $net]]
     foreach name [array names slot] {
         if {[lindex [nets $slot($name)] 0] eq $net && ![dict exists $reached $name]} {
             error "the top plate of slot $name does not reach the $net pin"
