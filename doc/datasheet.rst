@@ -635,6 +635,29 @@ each a global minimum that the chip's fill must make up:
 Fill over the arrays and the channel adds capacitance to the integrating nodes, so the chip should keep
 it off the arrays' plates and the p and n lines, or fill both sides of each alike.
 
+Capacitance-only extraction of each array (``signoff extract``, on the layout of 597f885) puts its plates'
+and routes' parasitics here, the n side within 1.6 fF of the p side in every line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parasitic of the p side
+     - cap_x
+     - cap_y
+   * - to vss and the quiet nets, at every code
+     - 115.9 fF
+     - 71.0 fF
+   * - to the n side, floating
+     - 13.1 fF
+     - 10.8 fF
+   * - to its own trim plates, which a selected unit grounds
+     - 41.5 fF
+     - 28.5 fF
+   * - trim plates of bits 0, 1, 2 and 3 to every net but the p side, which a deselected unit puts in series
+       with itself
+     - 13.2, 38.2, 70.7, 93.4 fF
+     - 9.2, 27.2, 48.7, 61.3 fF
+
 Extraction changed two things. The drawn arrays' plates and routes add about 1.3% (cap_x) and 1.6% (cap_y)
 at code 0 and 0.5 and 0.65% at code 15 to their schematics' capacitance, which the law of the code would not
 absorb, so the small parts of the arrays are drawn smaller than a whole fraction of a unit by that much: the
