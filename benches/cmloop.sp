@@ -79,14 +79,6 @@ bbiasyopen15 vdd ibiasyopen15 i=10n*(temper+273.15)/300.15
 rinputpyopen15 common inpyopen15 10k
 rinputnyopen15 common innyopen15 10k
 
-* The core has no wire loads of its own, so each filter gets them here.
-xwiresx0 inpx0 innx0 outpx0 outnx0 xpx0 xnx0 ibiasx0 vcmx0 0 wires
-xwiresx15 inpx15 innx15 outpx15 outnx15 xpx15 xnx15 ibiasx15 vcmx15 0 wires
-xwiresy0 inpy0 inny0 outpy0 outny0 xpy0 xny0 ibiasy0 vcmy0 0 wires
-xwiresy15 inpy15 inny15 outpy15 outny15 xpy15 xny15 ibiasy15 vcmy15 0 wires
-xwiresyopen0 inpyopen0 innyopen0 outpyopen0 outnyopen0 xpyopen0 xnyopen0 ibiasyopen0 vcmyopen0 0 wires
-xwiresyopen15 inpyopen15 innyopen15 outpyopen15 outnyopen15 xpyopen15 xnyopen15 ibiasyopen15 vcmyopen15 0 wires
-
 .control
 set num_threads=1
 set wr_singlescale

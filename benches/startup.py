@@ -20,7 +20,6 @@ def circuit(setup, code, ramps, rail):
     bias = f"pwl(0 0 {RAMP:g} {current:.6e})" if ramps else f"{current:.6e}"
     lines = [
         "xcore inp inn outp outn xp xn xp xn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 durabiquad_core_loaded",
-        "xwires inp inn outp outn xp xn ibias vcm 0 wires",
         "",
         f"vsupply vdd 0 {supply}",
         f"vreference reference 0 {setup.vcm:.6g}",

@@ -103,7 +103,7 @@ def node_capacitance(netlist, cell, code, density, temperature, balance=1e-3):
     but p, n and the plates of the deselected units, which float. The floating plates are eliminated from the
     array's capacitance matrix, so a deselected unit adds what its plate's parasitics give it and nothing
     without them. Parasitic capacitors are those of an extraction, and the schematic has none. The two sides
-    may differ by the fraction balance, and their mean is returned.
+    may differ by the fraction balance of a side's differential capacitance, and their mean is returned.
     """
     ports, body = subcircuit(Path(netlist).read_text(), cell)
     if ports[:2] != ["p", "n"]:
@@ -149,7 +149,7 @@ def node_capacitance(netlist, cell, code, density, temperature, balance=1e-3):
 
     grounded = reduced.sum(axis=1)
     floating = -(reduced[0, 1] + reduced[1, 0]) / 2
-    if abs(grounded[0] - grounded[1]) > balance * grounded.mean():
+    if abs(grounded[0] - grounded[1]) > balance * (grounded.mean() + 2 * floating):
         raise ModelError(f"{cell} is not symmetric: {grounded[0]:.6g} F on p against {grounded[1]:.6g} F on n")
     return float(grounded.mean()), float(floating)
 
