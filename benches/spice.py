@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import shutil
@@ -67,7 +68,7 @@ class Setup:
     def cells(self):
         """The files that a deck includes after the header: the leaves, then the levels above them."""
         if self.top == LOADED:
-            return [self.netlist, self.filter, self.loads]
+            return [self.folder / "leaves.spice", self.filter, self.loads]
         return [self.folder / f"{self.top}_wells.spice", self.loads]
 
     def __str__(self):
@@ -105,18 +106,70 @@ def setup(environment=None, top=LOADED):
             raise SimulationError(f"{path} is missing")
     if not found.folder.is_dir():
         raise SimulationError(f"the run folder {found.folder} is missing")
+    text = joined_units(found.netlist.read_text())
     if top != LOADED:
-        add_wells(found.netlist, top, found.cells[0])
+        text = with_wells(text, top, found.netlist)
+    found.cells[0].write_text(text)
     return found
 
 
-def add_wells(netlist, top, path):
-    """Write netlist to path with the input wells' junctions added inside the extracted top.
+def joined_units(text):
+    """text with the parallel cap_cmim units of each subcircuit joined into one device each.
+
+    A transient of the filter with each unit of the arrays as a device of its own, each with the kit's 55 mohm in
+    series, left a numerical floor of 18 uV under the harmonics at tt, against 4 uV with one device for each
+    set of units. The joined device has the units' summed area and perimeter, so the same capacitance, and the
+    kit's mismatch, which falls with the square root of the area, gives it the spread of the sum of the units.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    groups, units, cell = {}, {}, None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            cell = words[1].lower()
+        if len(words) >= 4 and words[0][0] in "xX" and words[3].lower() == "cap_cmim":
+            size = {key.lower(): micrometres(value) for key, value in (word.split("=", 1) for word in words[4:] if "=" in word)}
+            if not {"w", "l"} <= set(size) or len(size) != len(words[4:]):
+                raise SimulationError(f"'{line}' is not a cap_cmim with w and l alone")
+            key = (cell, words[1].lower(), words[2].lower())
+            area, perimeter, first = groups.get(key, (0.0, 0.0, number))
+            groups[key] = (area + size["w"] * size["l"], perimeter + 2 * (size["w"] + size["l"]), first)
+            units[number] = key
+    kept = []
+    for number, line in enumerate(lines):
+        if number not in units:
+            kept.append(line)
+            continue
+        area, perimeter, first = groups[units[number]]
+        if number == first:
+            half = perimeter / 4
+            width = half + math.sqrt(half * half - area)
+            kept.append(f"{' '.join(line.split()[:4])} w={width:.6f}u l={area / width:.6f}u")
+    return "\n".join(kept) + "\n"
+
+
+def micrometres(text):
+    scale = {"u": 1.0, "m": 1e3, "n": 1e-3}
+    try:
+        if text[-1].lower() in scale:
+            return float(text[:-1]) * scale[text[-1].lower()]
+        return float(text) * 1e6
+    except ValueError:
+        raise SimulationError(f"'{text}' is not a length") from None
+
+
+def with_wells(text, top, origin):
+    """text with the input wells' junctions added inside the extracted top.
 
     Extraction leaves out the n-well junctions, and two of the wells lie on node x, which is no pin, so the
     wells subcircuit goes inside the top on the nets that LVS gave the schematic's names.
     """
-    lines, inside, body = Path(netlist).read_text().splitlines(), False, []
+    lines, inside, body = text.splitlines(), False, []
     for number, line in enumerate(lines):
         words = line.lower().split()
         if words[:2] == [".subckt", top]:
@@ -126,11 +179,10 @@ def add_wells(netlist, top, path):
             if missing := [net for net in WELL_NETS if net not in nets]:
                 raise SimulationError(f"the extracted {top} has no net {' '.join(missing)} for the input wells")
             lines.insert(number, f"xwells {' '.join(WELL_NETS)} wells")
-            Path(path).write_text("\n".join(lines) + "\n")
-            return path
+            return "\n".join(lines) + "\n"
         elif inside:
             body.append(words)
-    raise SimulationError(f"{netlist} holds no whole subcircuit {top}")
+    raise SimulationError(f"{origin} holds no whole subcircuit {top}")
 
 
 def bias_current(temperature):

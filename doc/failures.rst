@@ -455,3 +455,17 @@ what its wiring adds. It took 16.5 minutes on one core, and gave node x -55 fF t
 were placed, since Magic takes the capacitance of a leaf's shapes that a route covers back at the top as a
 negative capacitor. The routes are now the flat extraction of the macro less each leaf's own extraction,
 net by net, as signoff makes both, in about two minutes.
+
+A solver floor from many small capacitors
+-----------------------------------------
+
+The first whole run with the arrays drawn as units refused the THD record at slow_cold, since the harmonics
+did not fall with the drive (a floor of 23.5 uV against 49 uV of distortion), and at tt and fast_hot the
+floor stood at 18 to 20 uV against 5 uV before. The arrays' schematic alone did the same (18.7 uV at tt), and
+the old one with a device for each part gave 4.6 uV. Each cap_cmim of the kit has 55 mohm in series, and with
+about a hundred of them the solution at each step carries that much more noise. A tighter vntol or reltol was
+more than three times slower and a larger pivrel changed nothing. The benches now join the parallel units of
+each subcircuit into one device of their summed area and perimeter before they simulate (benches/spice.py),
+which keeps the capacitance and, since the kit's mismatch falls with the square root of the area, the spread
+of the sum. With it the floor is 3.9 uV at tt on the schematic and 5.2 uV at slow_cold on the extracted arrays
+(thd bench).

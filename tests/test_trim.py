@@ -259,3 +259,20 @@ def test_search_control_sets_each_bit_of_the_code_at_the_supply():
     assert "let level = 0.9 * (floor(code / 1) - 2 * floor(code / 2))" in lines
     assert sum(line.strip().startswith("alter vtrim") for line in lines) == 3 * 4
     assert sum(line.strip().startswith("ac ") for line in lines) == 3
+
+
+def test_parallel_units_join_into_one_device_of_their_area_and_perimeter():
+    text = ("* array\n.subckt array p n vss\nXA p vss cap_cmim w=10u l=10u\nXB p vss cap_cmim l=10u w=10u\n"
+            "XC n vss cap_cmim w=10u\n+ l=10u\nXD vss p cap_cmim w=5u l=5u\nR1 p n 1\n.ends\n")
+    lines = spice.joined_units(text).splitlines()
+    joined = [line.split() for line in lines if "cap_cmim" in line]
+    assert [words[:3] for words in joined] == [["XA", "p", "vss"], ["XC", "n", "vss"], ["XD", "vss", "p"]]
+    width, length = (float(word.split("=")[1].rstrip("u")) for word in joined[0][4:])
+    assert width * length == pytest.approx(200, rel=1e-6)
+    assert 2 * (width + length) == pytest.approx(80, rel=1e-6)
+    assert "R1 p n 1" in lines
+
+
+def test_a_unit_without_its_size_fails():
+    with pytest.raises(spice.SimulationError, match="w and l alone"):
+        spice.joined_units(".subckt array p vss\nXA p vss cap_cmim w=10u\n.ends\n")
