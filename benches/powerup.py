@@ -5,6 +5,11 @@ import numpy
 from . import measure, spice
 
 RAMP = 100e-6
+
+# The ramps have a corner every 5 us, collinear, so that the solver takes its time points through them. A
+# step of the 20 us maximum across the ramp left the input wells' junctions without convergence at
+# slow_cold once the arrays were drawn (timestep too small at 43 us).
+RAMP_CORNERS = 20
 STEP = "20u"
 STOP = 20e-3
 WINDOW = 5e-3
@@ -13,16 +18,22 @@ PINS = ("trim3", "trim2", "trim1", "trim0")
 PIN_WIRE = "40f"
 
 
+def ramp(level, form):
+    """A pwl source from 0 to level over RAMP, with RAMP_CORNERS equal pieces."""
+    points = (f"{RAMP * k / RAMP_CORNERS:.6g} {level * k / RAMP_CORNERS:{form}}" for k in range(RAMP_CORNERS + 1))
+    return f"pwl({' '.join(points)})"
+
+
 def circuit(setup):
     """The filter powered from a ramp with its trim pins open, driven and loaded as in the other benches."""
     current = spice.bias_current(setup.temperature)
     lines = [
         f"xfilter inp inn outp outn vcm ibias trim3 trim2 trim1 trim0 vdd 0 {spice.LOADED}",
         "",
-        f"vsupply vdd 0 pwl(0 0 {RAMP:g} {setup.supply:.6g})",
+        f"vsupply vdd 0 {ramp(setup.supply, '.6g')}",
         f"vreference reference 0 {setup.vcm:.6g}",
         f"rreference reference vcm {spice.REFERENCE_RESISTANCE}",
-        f"ibias vdd ibias pwl(0 0 {RAMP:g} {current:.6e})",
+        f"ibias vdd ibias {ramp(current, '.6e')}",
         f"vcommon common 0 {setup.input_level:.6g}",
         f"rinputp common inp {spice.INPUT_RESISTANCE}",
         f"rinputn common inn {spice.INPUT_RESISTANCE}",

@@ -201,8 +201,10 @@ proc device_cell {type w l} {
 # below them, so that no plate of p runs beside one of n, and the longest plates lie inside their band,
 # beside plates of the same side, which move with them while deselected. A wider space, marked -, parts
 # the bands. The gate of an nMOS lies above the gate of the pMOS below it in the same slot, so trim rows lie
-# above the rows of their inverted copies, and vss lies above vdd.
-set netrows {vss - plate_p0 plate_p3 plate_p2 plate_p1 - trim3 trim2 trim1 trim0 vcm trim_copy trim_bar
+# above the rows of their inverted copies, and vss lies above vdd. The wider space also parts trim0 from vcm,
+# whose rise while the supply ramps coupled 7 fF a bank into the open pin and latched it near mid-rail at
+# fast_hot.
+set netrows {vss - plate_p0 plate_p3 plate_p2 plate_p1 - trim3 trim2 trim1 trim0 - vcm trim_copy trim_bar
     - plate_n1 plate_n2 plate_n3 plate_n0 - vdd}
 set offset 0.0
 foreach entry $netrows {
