@@ -17,25 +17,25 @@ xwells inp inn outp outn xp xn vss wells
 * layout/routes.py. A route's coupling to a leaf's inner net or to a quiet net counts as a load to vss, and
 * the couplings between the nodes stay.
 .subckt routes inp inn outp outn xp xn vcm ibias ib_in ib_fb ib_fwd ib_q vss
-cvcm_vss vcm vss 211.354f $ make routes on the layout of 597f885
-coutn_vss outn vss 156.202f $ make routes on the layout of 597f885
-coutp_vss outp vss 151.951f $ make routes on the layout of 597f885
-cxn_vss xn vss 97.837f $ make routes on the layout of 597f885
-cxp_vss xp vss 94.801f $ make routes on the layout of 597f885
-cib_in_vss ib_in vss 90.676f $ make routes on the layout of 597f885
-cib_fb_vss ib_fb vss 88.101f $ make routes on the layout of 597f885
-coutn_outp outn outp 65.557f $ make routes on the layout of 597f885
-cibias_vss ibias vss 61.656f $ make routes on the layout of 597f885
-cxn_xp xn xp 51.605f $ make routes on the layout of 597f885
-cib_fwd_vss ib_fwd vss 47.652f $ make routes on the layout of 597f885
-cib_q_vss ib_q vss 44.780f $ make routes on the layout of 597f885
-cinn_vss inn vss 22.695f $ make routes on the layout of 597f885
-cinp_vss inp vss 21.553f $ make routes on the layout of 597f885
-coutn_xn outn xn 0.497f $ make routes on the layout of 597f885
-coutn_xp outn xp 0.475f $ make routes on the layout of 597f885
-coutp_xn outp xn 0.452f $ make routes on the layout of 597f885
-coutp_xp outp xp 0.452f $ make routes on the layout of 597f885
-cinn_inp inn inp 0.269f $ make routes on the layout of 597f885
+cvcm_vss vcm vss 211.586f $ make routes on the layout of 0c76386
+coutn_vss outn vss 156.204f $ make routes on the layout of 0c76386
+coutp_vss outp vss 151.950f $ make routes on the layout of 0c76386
+cxn_vss xn vss 97.837f $ make routes on the layout of 0c76386
+cxp_vss xp vss 94.801f $ make routes on the layout of 0c76386
+cib_in_vss ib_in vss 90.676f $ make routes on the layout of 0c76386
+cib_fb_vss ib_fb vss 88.101f $ make routes on the layout of 0c76386
+coutn_outp outn outp 65.554f $ make routes on the layout of 0c76386
+cibias_vss ibias vss 61.656f $ make routes on the layout of 0c76386
+cxn_xp xn xp 51.596f $ make routes on the layout of 0c76386
+cib_fwd_vss ib_fwd vss 47.652f $ make routes on the layout of 0c76386
+cib_q_vss ib_q vss 44.780f $ make routes on the layout of 0c76386
+cinn_vss inn vss 22.695f $ make routes on the layout of 0c76386
+cinp_vss inp vss 21.553f $ make routes on the layout of 0c76386
+coutn_xn outn xn 0.497f $ make routes on the layout of 0c76386
+coutn_xp outn xp 0.475f $ make routes on the layout of 0c76386
+coutp_xn outp xn 0.452f $ make routes on the layout of 0c76386
+coutp_xp outp xp 0.452f $ make routes on the layout of 0c76386
+cinn_inp inn inp 0.269f $ make routes on the layout of 0c76386
 * 1 couplings below 0.01 fF left out, 0.0000 fF in all
 .ends routes
 

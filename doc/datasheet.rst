@@ -555,7 +555,7 @@ Before the input column was drawn as mirror images the rejection was 68.4 to 69.
 Layout and area
 ---------------
 
-The filter is one macro, ``durabiquad``, of 1600.3 by 570.2 um, whose GDS and LEF abstract ``make
+The filter is one macro, ``durabiquad``, of 1600.3 by 571.5 um, whose GDS and LEF abstract ``make
 layout`` writes into build/layout. ``layout/durabiquad.tcl`` places the four OTAs, both arrays and the bias
 bank as drawn by their own scripts and draws every route between them by hand. The routes run on TopMetal1
 up and down and on TopMetal2 across, so they cross only at a via, and neither layer crosses an array, whose
@@ -614,28 +614,28 @@ each a global minimum that the chip's fill must make up:
      - Density of the macro
      - Rule
    * - Activ
-     - 8.34%
+     - 8.32%
      - 35 to 55% (AFil.g)
    * - GatPoly
-     - 6.52%
+     - 6.50%
      - at least 15% (GFil.g)
    * - Metal1
-     - 4.89%
+     - 4.88%
      - 35 to 60% (M1.j)
    * - Metal2, Metal3, Metal4
      - 0.46%, 0.77%, 0.81%
      - 35 to 60% (M2.j to M4.j)
    * - Metal5
-     - 13.01%
+     - 12.98%
      - 35 to 60% (M5.j)
    * - TopMetal1, TopMetal2
-     - 8.47%, 5.00%
+     - 8.46%, 4.99%
      - 25 to 70% (TM1.c, TM2.c)
 
 Fill over the arrays and the channel adds capacitance to the integrating nodes, so the chip should keep
 it off the arrays' plates and the p and n lines, or fill both sides of each alike.
 
-Capacitance-only extraction of each array (``signoff extract``, on the layout of 597f885) puts its plates'
+Capacitance-only extraction of each array (``signoff extract``, on the layout of 0c76386) puts its plates'
 and routes' parasitics here, the n side within 1.6 fF of the p side in every line:
 
 .. list-table::
@@ -655,8 +655,8 @@ and routes' parasitics here, the n side within 1.6 fF of the p side in every lin
      - 28.5 fF
    * - trim plates of bits 0, 1, 2 and 3 to every net but the p side, which a deselected unit puts in series
        with itself
-     - 13.2, 38.2, 70.7, 93.4 fF
-     - 9.2, 27.2, 48.7, 61.3 fF
+     - 13.3, 38.4, 70.9, 93.6 fF
+     - 9.3, 27.4, 48.9, 61.5 fF
 
 Extraction changed two things. The drawn arrays' plates and routes add about 1.3% (cap_x) and 1.6% (cap_y)
 at code 0 and 0.5 and 0.65% at code 15 to their schematics' capacitance, which the law of the code would not
@@ -665,7 +665,7 @@ floating parts of cap_x by 48 fF and the fixed part of cap_y by 109 fF, as the c
 route capacitances of the drawn top replace the estimated wire loads in the benches' view
 (cells/loads.spice), each line naming the run. ``make routes`` takes them as the flat extraction of the
 macro less each leaf's own: about 95 fF to ground on each side of node x and 52 fF between its sides, 152
-to 156 fF and 66 fF on node y, which runs to the right edge, and 211 fF on vcm. Capacitance-only extraction still leaves out the
+to 156 fF and 66 fF on node y, which runs to the right edge, and 212 fF on vcm. Capacitance-only extraction still leaves out the
 junction between each input well and the substrate, so the benches' view carries it as the kit's n-well
 diode with the drawn area and perimeter on each node that an input well sits on. A well has about 116 fF at
 0.5 V and 27 C (an AC run of the diode alone, whose figures the model's test of its well capacitance holds)
@@ -693,13 +693,13 @@ within 2 aF (``layout/mirror.py`` prints the table and fails on a miss).
    * - Part
      - Area
    * - the macro
-     - 912,450 um2
+     - 914,530 um2
    * - one OTA with its common-mode loop, drawn, four in the macro
      - 80,729 um2
    * - cap_x, drawn
-     - 92,438 um2
+     - 92,900 um2
    * - cap_y, drawn
-     - 43,316 um2
+     - 43,601 um2
    * - bias bank, drawn
      - 10,802 um2
    * - MIM capacitors, cap_cmim plate area of the schematic's units and parts

@@ -417,7 +417,7 @@ they judge.
      - Every row of signoff/durabiquad.toml on that view, and row macro_f3db (signoff/macro.toml), whose
        bench simulates the whole macro as extracted in CI, with every route as drawn.
    * - 32
-     - The macro misses nine of the kit's global density rules, from 0.46% of Metal2 against 35% to 8.34%
+     - The macro misses nine of the kit's global density rules, from 0.46% of Metal2 against 35% to 8.32%
        of Activ against 35% (``make density``).
      - none for the macro, fill belongs to the chip
      - The datasheet gives every figure and asks that fill keep off the arrays' plates and the lines of the

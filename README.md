@@ -122,17 +122,17 @@ durabiquad4, the fourth-order version that the specification names as later work
 
 ## Area
 
-The whole filter is one macro of 1600.3 by 570.2 um, drawn by `layout/durabiquad.tcl` around the leaves
+The whole filter is one macro of 1600.3 by 571.5 um, drawn by `layout/durabiquad.tcl` around the leaves
 that `layout/ota.tcl`, `layout/bias.tcl`, `layout/cap_x.tcl` and `layout/cap_y.tcl` draw from the kit's
 device generators. Magic writes its GDS and its LEF abstract (build/layout/durabiquad.lef), whose pins are
 TopMetal2 and TopMetal1 at the edges and whose other shapes are obstructions.
 
 | Part | Area |
 |---|---|
-| the macro, durabiquad.area_um2 | 912,450 um2 |
+| the macro, durabiquad.area_um2 | 914,530 um2 |
 | one OTA with its common-mode loop (ota.area_um2), four in the macro | 80,729 um2 |
-| cap_x, drawn | 92,438 um2 |
-| cap_y, drawn | 43,316 um2 |
+| cap_x, drawn | 92,900 um2 |
+| cap_y, drawn | 43,601 um2 |
 | bias bank, drawn | 10,802 um2 |
 | MIM capacitors, cap_cmim plate area of the schematic's units and parts | 50,502 um2 |
 | MIM drawn, with the dummy rings | 93,732 um2 |
