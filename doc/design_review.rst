@@ -423,3 +423,12 @@ they judge.
      - The datasheet gives every figure and asks that fill keep off the arrays' plates and the lines of the
        nodes, or cover both sides of each alike.
      - ``make density``, whose figures the datasheet records.
+   * - 33
+     - With the arrays extracted, the power-up bench at fast_hot left the open pin trim0 at 0.42 to 0.57 V
+       and the supply at 1.4 to 2.7 uA, still falling after 20 ms. trim0's row ran beside vcm's in both
+       arrays' banks, 7.2 fF a bank, and the reference's rise while the supply was still low coupled the pin
+       past its inverters' threshold, where the keeper lets it go.
+     - serious, the open-pin state that the interfaces promise is lost
+     - A band space parts trim0's row from vcm's (2.3 fF a bank).
+     - Rows powerup_idd and powerup_code on the extracted arrays at every corner: 0.2462 uA and 0.053 mV
+       at fast_hot in the bench run after the fix.

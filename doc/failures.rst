@@ -469,3 +469,15 @@ each subcircuit into one device of their summed area and perimeter before they s
 which keeps the capacitance and, since the kit's mismatch falls with the square root of the area, the spread
 of the sum. With it the floor is 3.9 uV at tt on the schematic and 5.2 uV at slow_cold on the extracted arrays
 (thd bench).
+
+An open trim pin kicked up by vcm
+---------------------------------
+
+The first whole run with the arrays drawn failed the power-up bench at fast_hot: the open pin trim0 stood at
+0.42 V after 0.5 ms and rose to 0.57 V by 20 ms, with 1.4 to 2.7 uA from the supply. The bench holds the
+reference at 0.5 V from the start while the supply ramps, so vcm rises within 50 us, before the keepers have
+a supply. In each array's switch bank the row of trim0 ran beside the row of vcm, 7.2 fF over the bank, and
+no other pin's row did, so only trim0 was pushed past its inverters' threshold, where its keeper is off. A
+band space now parts the two rows (2.3 fF), and the pin stays at 0.05 mV. The same run's power-up record at
+slow_cold stopped on a time step too small at 43 us, in the input wells' junctions, since the 20 us largest
+step crossed the 100 us ramp in five steps. The ramps now have a corner every 5 us.
