@@ -111,11 +111,11 @@ the held code. Other combinations of the ranges were run once as crossings, outs
 Results
 -------
 
-Every figure names its view. Extracted means the filter with the OTA extracted from its layout (capacitance
-only) as every transconductor, and the bias bank and capacitor arrays as schematics with estimated wire
-loads between the blocks and the input wells' junctions. Model means the Python model of the next section,
-fitted to the extracted OTA of the same corner. Each figure marked CI comes from the whole ``signoff run
-signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit bdd6140, whose circuits and
+Every figure names its view. Extracted means the whole filter with all four leaves, the OTA, the bias bank
+and both arrays, extracted from their layouts (capacitance only), the route capacitances of the drawn top
+between them, and the input wells' junctions. Model means the Python model of the next section, fitted to
+the extracted OTA of the same corner. Each figure marked CI comes from the whole ``signoff run
+signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit 3e7921b, whose circuits and
 benches are those described here, and the bench after it is the one that printed the figure. Every bench
 drives vcm through 1 Mohm.
 
@@ -132,30 +132,30 @@ drives vcm through 1 Mohm.
    * - THD, 200 mVpp differential at 20 Hz
      - at most -46 dB, -55 dB at tt as a stretch goal
      - extracted
-     - -63.8 dB
-     - -65.9 dB
+     - -63.7 dB
+     - -65.7 dB
      - -62.5 dB
      - CI, thd
    * - THD as above, 10 mismatch samples at tt
      - at most -46 dB
      - extracted
-     - -64.8 to -57.5 dB
+     - -65.0 to -54.0 dB
      -
      -
      - CI, thd
    * - THD as above
      - printed
      - model
-     - -63.91 dB
-     - -66.04 dB
-     - -62.40 dB
+     - -63.84 dB
+     - -65.95 dB
+     - -62.55 dB
      - CI, model
    * - Model THD minus transistor THD
      - within 3 dB
      - model, extracted
-     - -0.12 dB
-     - -0.11 dB
-     - 0.07 dB
+     - -0.19 dB
+     - -0.23 dB
+     - -0.04 dB
      - CI, model
    * - Dynamic range, full-swing rms over 1 to 150 Hz noise
      - at least 56 dB, a stretch goal
@@ -167,37 +167,37 @@ drives vcm through 1 Mohm.
    * - Full swing, largest 20 Hz output with THD of -46 dB
      - printed
      - model
-     - 610 mVpp
-     - 545 mVpp
+     - 609 mVpp
+     - 544 mVpp
      - 700 mVpp
      - CI, model
    * - Output noise, 1 to 150 Hz
      - at most 300 uVrms
      - extracted, .noise
-     - 219 uVrms
+     - 220 uVrms
      - 206 uVrms
-     - 240 uVrms
+     - 241 uVrms
      - CI, noise
    * - Output noise as above
      - printed
      - model
-     - 221 uVrms
+     - 222 uVrms
      - 207 uVrms
-     - 241 uVrms
+     - 243 uVrms
      - CI, model
    * - -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C
      - 135 to 165 Hz
      - extracted
-     - 149.8 to 152.7 Hz (code 7)
-     - 146.4 to 153.3 Hz (code 6)
-     - 140.2 to 151.5 Hz (code 7)
+     - 148.0 to 150.6 Hz (code 7)
+     - 145.0 to 151.7 Hz (code 6)
+     - 142.9 to 154.5 Hz (code 6)
      - CI, trim
    * - -3 dB frequency at the corner, held code
      - printed
      - model
-     - 151.4 Hz
-     - 146.5 Hz
-     - 142.3 Hz
+     - 149.4 Hz
+     - 145.1 Hz
+     - 144.6 Hz
      - CI, model
    * - 40 Hz common-mode ripple of node x at 200 mVpp
      - printed
@@ -209,68 +209,117 @@ drives vcm through 1 Mohm.
    * - Model over transistor 40 Hz ripple, nodes x and y
      - within 3 dB (project row)
      - model, extracted
-     - 0.91, 1.13 dB
-     - 0.94, 1.21 dB
-     - 0.98, 1.68 dB
+     - 0.90, 1.12 dB
+     - 0.93, 1.20 dB
+     - 0.98, 1.66 dB
      - CI, model
    * - Supply current with the bias branch
      - at most 1.5 uA at tt
      - extracted
-     - 0.219 uA
+     - 0.218 uA
      -
      -
      - CI, idd
    * - Output offset, mean and 3 sigma over 30 seeds
      - within 30 mV
      - schematic of the bias and arrays, extracted OTA
-     - -18.5 to 17.6 mV
+     - -14.5 to 14.6 mV
      -
      -
      - CI, offset
    * - Common-mode loop phase margin, both nodes, codes 0 and 15
      - at least 55 deg
      - extracted
-     - 78.4 deg
-     - 79.2 deg
-     - 77.9 deg
+     - 78.8 deg
+     - 79.5 deg
+     - 78.3 deg
      - CI, cmloop
    * - 1.5 kHz attenuation against 20 Hz
      - at least 34 dB
      - extracted
-     - 59.5 dB
      - 59.7 dB
-     - 60.3 dB
+     - 59.9 dB
+     - 60.2 dB
      - CI, lowpass
    * - Passband gain at 20 Hz
      - within 0.5 dB
      - extracted
-     - 0.057 dB
-     - 0.040 dB
-     - -0.010 dB
+     - 0.060 dB
+     - 0.043 dB
+     - -0.009 dB
      - CI, lowpass
    * - Start-up, worst of six starts from a supply ramp or a rail
      - at most 10 ms
      - extracted
-     - 4.40 ms
-     - 4.11 ms
-     - 4.72 ms
+     - 4.45 ms
+     - 4.14 ms
+     - 4.79 ms
      - CI, startup
 
 The offset row is the one the specification states on the schematic. Its 30 seeds run on the same netlist
-as every other bench, in which the OTA is extracted.
+as every other bench, in which every leaf is extracted.
 
-The OTA alone, loaded as on node x and on node y, has a common-mode phase margin of 80.6, 81.2 and
-80.0 degrees at tt, slow_cold and fast_hot (``signoff run signoff/ota.toml`` in the same CI run). Its
-layout is clean in the kit's DRC and matches cells/ota.spice in LVS, and the rules bench of the same run
-finds N+ at most 10.95 um from a substrate tie (LU.b, at most 20 um) and at least 0.625 um beside a wide
-Metal1 line and 0.4 um beside a wide Metal5 line, with nothing within 2.4 um of a wide line on Metal2 to
-Metal4.
+Each drawn block is signed off on its own in the same CI run, in a configuration that holds the
+specification's corners, clean in the kit's DRC and matching its schematic in LVS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - One OTA's common-mode phase margin, loaded as on node x and on node y, codes 0 and 15
+       (signoff/ota.toml)
+     - at least 55 deg
+     - 80.2 deg
+     - 80.9 deg
+     - 79.7 deg
+   * - Each output of the bias bank over ibias, on OTA bias diodes and held at 0.45 and 0.79 V
+       (signoff/bias.toml)
+     - 0.98 to 1.02
+     - 0.9946 to 0.9964
+     - 0.9998 to 1.0017
+     - 0.9815 to 0.9854
+   * - cap_x, each side at codes 0 and 15 against (0.75 + code/30) Cnom (signoff/cap_x.toml)
+     - within 1%
+     - 0.02 to 0.48%
+     - -0.02 to 0.36%
+     - 0.07 to 0.61%
+   * - cap_x, p side against n side
+     - within 0.1%
+     - -0.0051 to -0.0042%
+     - -0.0047 to -0.0038%
+     - -0.0057 to -0.0046%
+   * - cap_y, as cap_x, the converter's 2 pF counted as 0.125 Cnom (signoff/cap_y.toml)
+     - within 1%
+     - 0.11 to 0.74%
+     - 0.06 to 0.59%
+     - 0.18 to 0.92%
+   * - cap_y, p side against n side
+     - within 0.1%
+     - -0.0140 to -0.0084%
+     - -0.0128 to -0.0077%
+     - -0.0155 to -0.0093%
+   * - -3 dB frequency of the whole extracted macro, code searched at 1.0 V and 27 C and held
+       (signoff/macro.toml)
+     - 135 to 165 Hz
+     - 149.2 Hz (code 7)
+     - 145.0 Hz (code 6)
+     - 143.5 Hz (code 6)
+
+The macro's own bench adds the input wells' junctions inside the extracted macro and drives it as the
+filter's benches do. Its LEF passes signoff's check. The rules bench of signoff/durabiquad.toml measures
+every drawn GDS, and finds N+ at most 10.95 um from a substrate tie (LU.b, at most 20 um), at least
+0.625 um beside a wide Metal1 line, 0.4 um beside a wide Metal5 line and 1.2 um beside the arrays' Metal5
+plates (M5.f, at least 0.6 um), with nothing within 2.4 um of a wide line on Metal2 to Metal4.
 
 Interfaces
 ----------
 
-Each figure below comes from the same CI run as the results above, from the bench named, with the OTA
-extracted and the bias bank and arrays as schematics. Every bench drives vcm through 1 Mohm and the trim
+Each figure below comes from the same CI run as the results above, from the bench named, with every leaf
+extracted and the route capacitances of the drawn top. Every bench drives vcm through 1 Mohm and the trim
 pins through 10 kohm.
 
 Converter
@@ -304,17 +353,17 @@ circuits of commit acef6e1, and those of the kind that keeps its charge from the
      - slow_cold (code 6)
      - fast_hot (code 7)
    * - keeps its charge, 250 S/s
-     - -0.061 dB, -65.7 dB
-     - -0.073 dB, -67.3 dB
-     - -0.149 dB, -64.1 dB
+     - -0.053 dB, -65.4 dB
+     - -0.066 dB, -67.3 dB
+     - -0.150 dB, -64.1 dB
    * - keeps its charge, 500 S/s
-     - 0.044 dB, -64.3 dB
-     - 0.024 dB, -66.1 dB
-     - -0.030 dB, -62.6 dB
+     - 0.048 dB, -64.0 dB
+     - 0.027 dB, -66.0 dB
+     - -0.029 dB, -62.7 dB
    * - keeps its charge, 1000 S/s
-     - 0.058 dB, -64.1 dB
-     - 0.037 dB, -66.0 dB
-     - -0.012 dB, -62.6 dB
+     - 0.062 dB, -63.8 dB
+     - 0.040 dB, -66.0 dB
+     - -0.011 dB, -62.6 dB
    * - resets to vcm, 250 S/s
      - -0.893 dB, -63.4 dB
      - -0.864 dB, -65.6 dB
@@ -341,8 +390,8 @@ circuits of commit acef6e1, and those of the kind that keeps its charge from the
      - -1.250 dB, -54.4 dB, 259 mV
 
 Between acquisitions the converter's capacitor is disconnected, so node y's common-mode loop is also
-measured without it (cmloop bench, row cm_pm_open). Its least phase margin at codes 0 and 15 is 70.6,
-72.1 and 69.6 degrees at tt, slow_cold and fast_hot, so cap_y needs no grounded capacitance beyond its
+measured without it (cmloop bench, row cm_pm_open). Its least phase margin at codes 0 and 15 is 71.5,
+72.9 and 70.7 degrees at tt, slow_cold and fast_hot, so cap_y needs no grounded capacitance beyond its
 own 1.2 pF a side. With the capacitor disconnected node y carries 2 pF a side less, which the trim code,
 chosen with the 2 pF attached, does not see.
 
@@ -368,7 +417,7 @@ pin's dc current at codes 0 and 15 (row vcm_current, within 1 nA), positive out 
    * - 15
      - 0.038 nA
      - 0.001 nA
-     - 0.482 nA
+     - 0.484 nA
 
 The reference must have a source resistance of at most 1 Mohm. The pin current then moves vcm by less
 than 0.5 mV. The limit is set by the loops, not by that drop. Through the selected plates and the reference's
@@ -404,7 +453,7 @@ The powerup bench starts the filter from a 100 us supply ramp with all four trim
      - at most 1.5 uA
      - 0.219 uA
      - 0.200 uA
-     - 0.248 uA
+     - 0.246 uA
    * - Highest settled open pin (row powerup_code)
      - at most 100 mV
      - 0.007 mV
@@ -482,33 +531,33 @@ range at every corner, with the code held from the search at the nominal input.
    * - THD, 200 mVpp at 20 Hz
      - at most -46 dB
      - 0.45 V
-     - -63.8 dB
-     - -65.9 dB
-     - -62.4 dB
+     - -63.6 dB
+     - -65.7 dB
+     - -62.5 dB
    * - THD, 200 mVpp at 20 Hz
      - at most -46 dB
      - 0.55 V
-     - -63.8 dB
-     - -65.9 dB
+     - -63.7 dB
+     - -65.7 dB
      - -62.5 dB
    * - Largest source over its well
      - at most 150 mV
      - 0.45 V
-     - 44.4 mV
+     - 44.2 mV
      - 129.6 mV
-     - -65.0 mV
+     - -65.6 mV
    * - Largest source over its well
      - at most 150 mV
      - 0.55 V
-     - 3.2 mV
+     - 3.1 mV
      - 88.7 mV
-     - -106.3 mV
+     - -106.7 mV
    * - -3 dB frequency, held code
      - 135 to 165 Hz
      - 0.45 and 0.55 V
-     - 151.1 Hz
-     - 146.4 Hz
-     - 140.9 Hz
+     - 149.1 Hz
+     - 145.0 Hz
+     - 143.5 Hz
 
 The cut-off does not move with the input common mode, since only ota_in sees it and its transconductance
 sets the passband gain, not the poles. The low end is the tighter one: at slow_cold a source of ota_in sits
@@ -520,7 +569,7 @@ Rejection of input common mode
 Mains interference reaches an ECG front end as common mode, so the filter must not turn input common mode
 into differential output. The cm_rejection bench drives both inputs in phase through their 10 kohm at
 60 Hz, at codes 0 and 15, and gives 1 V of input common mode over the differential output it causes. With no
-mismatch, the row cm_rejection holds it to at least 90 dB at every corner, on the extracted OTA. Mismatch
+mismatch, the row cm_rejection holds it to at least 90 dB at every corner, with every leaf extracted. Mismatch
 between the two halves sets the rejection of a real part, and three mismatch samples at tt give 76 to
 81 dB, which is not a row (``make cm_mismatch`` on the circuits of commit acef6e1).
 
@@ -531,14 +580,14 @@ between the two halves sets the rejection of a real part, and three mismatch sam
      - Code 0
      - Code 15
    * - no mismatch, tt
-     - 106.3 dB
+     - 106.2 dB
      - 106.4 dB
    * - no mismatch, slow_cold
      - 106.0 dB
      - 106.3 dB
    * - no mismatch, fast_hot
-     - 109.7 dB
-     - 110.0 dB
+     - 109.6 dB
+     - 109.9 dB
    * - tt, mismatch sample 1
      - 76.6 dB
      - 78.1 dB

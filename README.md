@@ -4,7 +4,8 @@ durabiquad is a fully differential second-order Butterworth gm-C low-pass filter
 the anti-alias stage of a wearable ECG chip in IHP SG13G2. It runs from 0.9 to 1.1 V over 0 to 70 C on
 well under 1.5 uA, takes a 10 nA PTAT bias current and a 0.5 V common-mode reference, and drives the 2 pF
 sampling capacitor of an ADC. Its cut-off is trimmed by a 4-bit code on static pins, which read 0 when left
-open. The filter has no logic, so it has no logic bench and no digital flow.
+open. The filter has no logic, so it has no logic bench and no digital flow. It is drawn as one macro of
+1600.3 by 571.5 um in IHP SG13G2, with its GDS and a LEF abstract for a chip's placement.
 
 Each of the four transconductors is the same nanowatt OTA. Its input is a pair of cross-coupled,
 bulk-driven pMOS pairs of unequal width whose third-order terms cancel, with rhigh source degeneration and
@@ -44,80 +45,97 @@ lie anywhere from 0.45 to 0.55 V. The datasheet's section on the interfaces give
 
 ## Results
 
-Every figure below names its view. Extracted means the whole filter with the OTA extracted from its layout
-(capacitance only) as every transconductor, and the bias bank and capacitor arrays as schematics with
-estimated wire loads between the blocks and the input wells' junctions. Model means the Python model in
+Every figure below names its view. Extracted means the whole filter with all four leaves, the OTA as every
+transconductor, the bias bank and both arrays, extracted from their layouts (capacitance only), the route
+capacitances of the drawn top between them, and the input wells' junctions. Model means the Python model in
 `model/`, fitted at each corner to sweeps, AC and .noise runs of one extracted OTA that the model bench makes
 at that corner. Each figure comes from the whole `signoff run signoff/durabiquad.toml` that `.ci/run` made on
-a fresh clone of commit bdd6140 (below), printed by the bench in the last column. Every bench drives vcm
-through 1 Mohm. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the curves, the interfaces and
-the model's long records.
+a fresh clone of commit 3e7921b (below), printed by the bench in the last column. Every bench drives vcm
+through 1 Mohm, and joins each set of parallel MIM units into one device of their area and perimeter before it
+simulates. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the curves, the interfaces and the
+model's long records.
 
 | Figure | Specification | View | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| THD, 200 mVpp differential at 20 Hz | at most -46 dB (-55 dB at tt as a stretch goal) | extracted | -63.8 dB | -65.9 dB | -62.5 dB | thd |
-| THD, 10 mismatch samples at tt | at most -46 dB | extracted | -64.8 to -57.5 dB | | | thd |
-| THD as above | printed | model | -63.91 dB | -66.04 dB | -62.40 dB | model |
-| Model THD minus transistor THD | within 3 dB | model, extracted | -0.12 dB | -0.11 dB | 0.07 dB | model |
+| THD, 200 mVpp differential at 20 Hz | at most -46 dB (-55 dB at tt as a stretch goal) | extracted | -63.7 dB | -65.7 dB | -62.5 dB | thd |
+| THD, 10 mismatch samples at tt | at most -46 dB | extracted | -65.0 to -54.0 dB |  |  | thd |
+| THD as above | printed | model | -63.84 dB | -65.95 dB | -62.55 dB | model |
+| Model THD minus transistor THD | within 3 dB | model, extracted | -0.19 dB | -0.23 dB | -0.04 dB | model |
 | Dynamic range, full-swing rms over 1 to 150 Hz noise | at least 56 dB (stretch) | model | 59.8 dB | 59.4 dB | 60.2 dB | model |
-| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 610 mVpp | 545 mVpp | 700 mVpp | model |
-| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | extracted | 149.8 to 152.7 Hz (code 7) | 146.4 to 153.3 Hz (code 6) | 140.2 to 151.5 Hz (code 7) | trim |
-| Output noise, 1 to 150 Hz | at most 300 uVrms | extracted, .noise | 219 uVrms | 206 uVrms | 240 uVrms | noise |
-| Supply current with the bias branch | at most 1.5 uA at tt | extracted | 0.219 uA | | | idd |
-| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | schematic arrays, extracted OTA | -18.5 to 17.6 mV | | | offset |
-| Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | extracted | 78.4 deg | 79.2 deg | 77.9 deg | cmloop |
-| 1.5 kHz attenuation against 20 Hz | at least 34 dB | extracted | 59.5 dB | 59.7 dB | 60.3 dB | lowpass |
-| Passband gain at 20 Hz | within 0.5 dB | extracted | 0.057 dB | 0.040 dB | -0.010 dB | lowpass |
-| Start-up, worst of six starts from a supply ramp or a rail | at most 10 ms | extracted | 4.40 ms | 4.11 ms | 4.72 ms | startup |
-| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | extracted | 0.63 mV | 0.49 mV | 1.12 mV | startup |
-| Common mode of x and y under the full signal (project row) | at most 25 mV | extracted | 1.00 mV | 0.86 mV | 1.30 mV | thd |
+| Full swing, largest 20 Hz output with THD of -46 dB | printed | model | 609 mVpp | 544 mVpp | 700 mVpp | model |
+| -3 dB frequency, held code, 0.9 to 1.1 V, 0 to 70 C | 135 to 165 Hz | extracted | 148.0 to 150.6 Hz (code 7) | 145.0 to 151.7 Hz (code 6) | 142.9 to 154.5 Hz (code 6) | trim |
+| Output noise, 1 to 150 Hz | at most 300 uVrms | extracted, .noise | 220 uVrms | 206 uVrms | 241 uVrms | noise |
+| Supply current with the bias branch | at most 1.5 uA at tt | extracted | 0.218 uA |  |  | idd |
+| Output offset, mean and 3 sigma over 30 seeds | within 30 mV | extracted | -14.5 to 14.6 mV |  |  | offset |
+| Common-mode loop phase margin, both nodes, codes 0 and 15 | at least 55 deg | extracted | 78.8 deg | 79.5 deg | 78.3 deg | cmloop |
+| 1.5 kHz attenuation against 20 Hz | at least 34 dB | extracted | 59.7 dB | 59.9 dB | 60.2 dB | lowpass |
+| Passband gain at 20 Hz | within 0.5 dB | extracted | 0.060 dB | 0.043 dB | -0.009 dB | lowpass |
+| Start-up, worst of six starts from a supply ramp or a rail | at most 10 ms | extracted | 4.45 ms | 4.14 ms | 4.79 ms | startup |
+| Final common mode of x and y from vcm, worst start (project row) | at most 25 mV | extracted | 0.63 mV | 0.49 mV | 1.13 mV | startup |
+| Common mode of x and y under the full signal (project row) | at most 25 mV | extracted | 1.00 mV | 0.86 mV | 1.18 mV | thd |
 | 40 Hz common-mode ripple of node x | printed | extracted | 0.19 mV | 0.18 mV | 0.15 mV | thd |
 | 40 Hz common-mode ripple of node x | printed | model | 0.21 mV | 0.21 mV | 0.17 mV | model |
-| Model ripple over transistor ripple, 40 Hz, nodes x and y (project row) | within 3 dB | model, extracted | 0.91, 1.13 dB | 0.94, 1.21 dB | 0.98, 1.68 dB | model |
-| Least VDS over 4 kT/q of the devices meant to be saturated (project row) | at least 1 | extracted | 1.33 | 1.21 | 1.24 | thd |
-| Largest voltage from a bulk-driven source to its well (project row) | at most 150 mV | extracted | 3.4 mV | 88.7 mV | -106.1 mV | thd |
-| Model THD at 200 mVpp with the model's own code (project row) | at most -46 dB | model | -63.91 dB (code 7) | -66.38 dB (code 5) | -62.74 dB (code 6) | prediction |
-| Solver floor under the harmonics | printed | extracted | 5.0 uV | 5.8 uV | 5.0 uV | thd |
+| Model ripple over transistor ripple, 40 Hz, nodes x and y (project row) | within 3 dB | model, extracted | 0.90, 1.12 dB | 0.93, 1.20 dB | 0.98, 1.66 dB | model |
+| Least VDS over 4 kT/q of the devices meant to be saturated (project row) | at least 1 | extracted | 1.33 | 1.21 | 1.20 | thd |
+| Largest voltage from a bulk-driven source to its well (project row) | at most 150 mV | extracted | 3.2 mV | 88.7 mV | -106.7 mV | thd |
+| Model THD at 200 mVpp with the model's own code (project row) | at most -46 dB | model | -63.84 dB (code 7) | -66.29 dB (code 5) | -62.89 dB (code 5) | prediction |
+| Solver floor under the harmonics | printed | extracted | 5.0 uV | 5.3 uV | 3.7 uV | thd |
 
 The filter at its pins, project rows of the same run:
 
 | Figure | Limit | View | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 20 Hz held by a sampler that keeps its charge, 250, 500 and 1000 S/s | within 0.5 dB | extracted | -0.061 to 0.058 dB | -0.073 to 0.037 dB | -0.149 to -0.012 dB | sampler |
-| THD at 200 mVpp of the held sequence, as above | at most -46 dB | extracted | -65.7 to -64.1 dB | -67.3 to -66.0 dB | -64.1 to -62.6 dB | sampler |
-| Common-mode loop phase margin of node y with the converter disconnected, codes 0 and 15 | at least 55 deg | extracted | 70.6 deg | 72.1 deg | 69.6 deg | cmloop |
-| Current out of the vcm pin, codes 0 and 15 | within 1 nA | extracted | -0.0002 to 0.0378 nA | -0.0001 to 0.0014 nA | 0.0040 to 0.4822 nA | reference |
-| Supply current after power-up with the four trim pins open | at most 1.5 uA | extracted | 0.219 uA | 0.200 uA | 0.248 uA | powerup |
+| Gain at 20 Hz held by a sampler that keeps its charge, 250, 500 and 1000 S/s | within 0.5 dB | extracted | -0.053 to 0.062 dB | -0.066 to 0.040 dB | -0.150 to -0.011 dB | sampler |
+| THD at 200 mVpp of the held sequence, as above | at most -46 dB | extracted | -65.4 to -63.8 dB | -67.3 to -66.0 dB | -64.1 to -62.6 dB | sampler |
+| Common-mode loop phase margin of node y with the converter disconnected, codes 0 and 15 | at least 55 deg | extracted | 71.5 deg | 72.9 deg | 70.7 deg | cmloop |
+| Current out of the vcm pin, codes 0 and 15 | within 1 nA | extracted | -0.0003 to 0.0381 nA | -0.0001 to 0.0015 nA | 0.0037 to 0.4836 nA | reference |
+| Supply current after power-up with the four trim pins open | at most 1.5 uA | extracted | 0.219 uA | 0.200 uA | 0.246 uA | powerup |
 | Highest open trim pin after power-up (the code reads 0) | at most 100 mV | extracted | 0.007 mV | 0.001 mV | 0.053 mV | powerup |
-| THD, input common mode at 0.45 and 0.55 V | at most -46 dB | extracted | -63.8, -63.8 dB | -65.9, -65.9 dB | -62.4, -62.5 dB | thd |
-| Largest source over its well, input common mode at 0.45 and 0.55 V | at most 150 mV | extracted | 44.4, 3.2 mV | 129.6, 88.7 mV | -65.0, -106.3 mV | thd |
-| -3 dB frequency, held code, input common mode at 0.45 and 0.55 V | 135 to 165 Hz | extracted | 151.1 Hz | 146.4 Hz | 140.9 Hz | trim |
-| Rejection of 60 Hz input common mode, no mismatch, codes 0 and 15 | at least 90 dB | extracted | 106.3, 106.4 dB | 106.0, 106.3 dB | 109.7, 110.0 dB | cm_rejection |
+| THD, input common mode at 0.45 and 0.55 V | at most -46 dB | extracted | -63.6, -63.7 dB | -65.7, -65.7 dB | -62.5, -62.5 dB | thd |
+| Largest source over its well, input common mode at 0.45 and 0.55 V | at most 150 mV | extracted | 44.2, 3.1 mV | 129.6, 88.7 mV | -65.6, -106.7 mV | thd |
+| -3 dB frequency, held code, input common mode at 0.45 and 0.55 V | 135 to 165 Hz | extracted | 149.1 Hz | 145.0 Hz | 143.5 Hz | trim |
+| Rejection of 60 Hz input common mode, no mismatch, codes 0 and 15 | at least 90 dB | extracted | 106.2, 106.4 dB | 106.0, 106.3 dB | 109.6, 109.9 dB | cm_rejection |
 
-The OTA on its own, and its layout, from `signoff run signoff/ota.toml` and the rules bench in the same CI run:
+Each drawn block on its own, from its own configuration in the same CI run, and the layout rules from the rules bench of signoff/durabiquad.toml:
 
-| Figure | Specification | View | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| Common-mode loop phase margin, one OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | extracted | 80.6 deg | 81.2 deg | 80.0 deg |
-| DRC of the kit's deck, LVS against cells/ota.spice | zero errors, match | layout | met | | |
-| Farthest N+ from a substrate tie (LU.b, project row) | at most 20 um | layout | 10.95 um | | |
-| Least space beside a wide line (project rows) | 0.22 um on Metal1, 0.24 um on Metal2 to Metal5 | layout | 0.625 um on Metal1, 0.4 um on Metal5, none within 2.4 um on Metal2 to Metal4 | | |
+| Figure | Limit | View | tt | slow_cold | fast_hot | Configuration |
+|---|---|---|---|---|---|---|
+| Common-mode loop phase margin, one OTA loaded as on node x and on node y, codes 0 and 15 | at least 55 deg | extracted OTA | 80.2 deg | 80.9 deg | 79.7 deg | ota |
+| Each output of the bias bank over ibias, on OTA bias diodes and held at 0.45 and 0.79 V (project row) | 0.98 to 1.02 | extracted bank | 0.9946 to 0.9964 | 0.9998 to 1.0017 | 0.9815 to 0.9854 | bias |
+| cap_x, each side at codes 0 and 15 against (0.75 + code/30) Cnom (project row) | within 1% | extracted array | 0.02 to 0.48% | -0.02 to 0.36% | 0.07 to 0.61% | cap_x |
+| cap_x, p side against n side at codes 0 and 15 (project row) | within 0.1% | extracted array | -0.0051 to -0.0042% | -0.0047 to -0.0038% | -0.0057 to -0.0046% | cap_x |
+| cap_y, as cap_x, the converter's 2 pF counted as 0.125 Cnom (project row) | within 1% | extracted array | 0.11 to 0.74% | 0.06 to 0.59% | 0.18 to 0.92% | cap_y |
+| cap_y, p side against n side (project row) | within 0.1% | extracted array | -0.0140 to -0.0084% | -0.0128 to -0.0077% | -0.0155 to -0.0093% | cap_y |
+| -3 dB frequency of the whole extracted macro, code searched at 1.0 V and 27 C, held at the corner (project row) | 135 to 165 Hz | extracted macro | 149.2 Hz (code 7) | 145.0 Hz (code 6) | 143.5 Hz (code 6) | macro |
+| DRC of the kit's deck, LVS against the schematic, of the OTA, the bias bank, each array and the macro, and signoff's check of the macro's LEF | zero errors, match | layout | met | | | each |
+| Farthest N+ from a substrate tie on any drawn GDS (LU.b, project row) | at most 20 um | layout | 10.95 um | | | durabiquad |
+| Least space beside a wide line on any drawn GDS (project rows) | 0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um beside Metal5 wider than 10 um | layout | 0.625 um on Metal1, 0.4 um on Metal5, 1.2 um beside the arrays' plates, none within 2.4 um on Metal2 to Metal4 | | | durabiquad |
 
 The common-mode loop's pairs sit at balance: the vcm halves carry 0.494 to 0.497 of the tail current at
 every crossing of the specification's ranges, against the 0.475 to 0.525 that the plan allows, and every
 block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
 
-A whole run of `.ci/run` on a fresh clone of commit bdd6140, with an empty HOME, draws the OTA, runs `make`
-and then the 189 unit tests and both sign-off configurations. It took 12.1 minutes on 8 cores and
-72.7 CPU-minutes (user plus system time) and gave every figure in the tables above. Both configurations
-ended in SIGNOFF PASS. `signoff run signoff/durabiquad.toml` took 70.6 CPU-minutes and `signoff run
-signoff/ota.toml` 1.1, against 105.1 and 1.3 for commit 49dc00d on the same machine. The three planted faults
-were caught: the large and small devices of one input pair exchanged in schematic and layout raise the
-model's THD at 200 mVpp to -25.1 to -26.7 dB, the common-mode inputs exchanged give cm_pm_ota phase margins
-of -85.7 to -99.8 degrees, and the merged input wells fail LVS.
+A whole run of `.ci/run` on a fresh clone of commit 3e7921b, with an empty HOME, draws every block and the
+macro, runs `make` and then the 261 unit tests and the six sign-off configurations. It took 17.2 minutes on
+8 cores and 80.1 CPU-minutes (user plus system time) and gave every figure in the tables above. All six
+configurations ended in SIGNOFF PASS. Their CPU time, user plus system of signoff and all it starts:
 
-Every binding row of the specification is met, on the extracted OTA where the specification asks for it,
-and so are both stretch goals and every project row. `signoff/pending`, the list of open items, holds only
+| Configuration | CPU time | Wall time |
+|---|---|---|
+| signoff/durabiquad.toml, the filter's benches | 71.1 min | 11.7 min |
+| signoff/macro.toml, the whole macro drawn | 3.7 min | 2.2 min |
+| signoff/ota.toml | 2.3 min | 1.0 min |
+| signoff/bias.toml | 0.26 min | 6 s |
+| signoff/cap_x.toml | 0.24 min | 6 s |
+| signoff/cap_y.toml | 0.23 min | 6 s |
+
+The four planted faults were caught: the large and small devices of one input pair exchanged in schematic and
+layout raise the model's THD at 200 mVpp to -25.0 to -26.9 dB, the common-mode inputs exchanged give cm_pm_ota
+phase margins of -85.7 to -100.1 degrees, the merged input wells fail LVS of the OTA, and the lines of node x
+crossed at the forward OTA's inputs fail LVS of the macro.
+
+Every binding row of the specification is met with all four leaves extracted and the route capacitances of
+the drawn top, and so are both stretch goals and every project row. `signoff/pending`, the list of open items, holds only
 durabiquad4, the fourth-order version that the specification names as later work, which is not built yet.
 
 ## Area
