@@ -129,7 +129,7 @@ def joined_units(text):
             lines.append(line)
     groups, units, cell = {}, {}, None
     for number, line in enumerate(lines):
-        words = line.split()
+        words = line.split("$")[0].split()
         if words[:1] and words[0].lower() == ".subckt":
             cell = words[1].lower()
         if len(words) >= 4 and words[0][0] in "xX" and words[3].lower() == "cap_cmim":

@@ -262,7 +262,7 @@ def test_search_control_sets_each_bit_of_the_code_at_the_supply():
 
 
 def test_parallel_units_join_into_one_device_of_their_area_and_perimeter():
-    text = ("* array\n.subckt array p n vss\nXA p vss cap_cmim w=10u l=10u\nXB p vss cap_cmim l=10u w=10u\n"
+    text = ("* array\n.subckt array p n vss\nXA p vss cap_cmim w=10u l=10u $ one unit\nXB p vss cap_cmim l=10u w=10u\n"
             "XC n vss cap_cmim w=10u\n+ l=10u\nXD vss p cap_cmim w=5u l=5u\nR1 p n 1\n.ends\n")
     lines = spice.joined_units(text).splitlines()
     joined = [line.split() for line in lines if "cap_cmim" in line]
