@@ -115,7 +115,7 @@ Every figure names its view. Extracted means the whole filter with all four leav
 and both arrays, extracted from their layouts (capacitance only), the route capacitances of the drawn top
 between them, and the input wells' junctions. Model means the Python model of the next section, fitted to
 the extracted OTA of the same corner. Each figure marked CI comes from the whole ``signoff run
-signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit 3e7921b, whose circuits and
+signoff/durabiquad.toml`` that ``.ci/run`` made on a fresh clone of commit d960ea9, whose circuits and
 benches are those described here, and the bench after it is the one that printed the figure. Every bench
 drives vcm through 1 Mohm.
 

@@ -50,7 +50,7 @@ transconductor, the bias bank and both arrays, extracted from their layouts (cap
 capacitances of the drawn top between them, and the input wells' junctions. Model means the Python model in
 `model/`, fitted at each corner to sweeps, AC and .noise runs of one extracted OTA that the model bench makes
 at that corner. Each figure comes from the whole `signoff run signoff/durabiquad.toml` that `.ci/run` made on
-a fresh clone of commit 3e7921b (below), printed by the bench in the last column. Every bench drives vcm
+a fresh clone of commit d960ea9 (below), printed by the bench in the last column. Every bench drives vcm
 through 1 Mohm, and joins each set of parallel MIM units into one device of their area and perimeter before it
 simulates. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), holds the curves, the interfaces and the
 model's long records.
@@ -115,19 +115,23 @@ The common-mode loop's pairs sit at balance: the vcm halves carry 0.494 to 0.497
 every crossing of the specification's ranges, against the 0.475 to 0.525 that the plan allows, and every
 block works at every crossing (doc/crossings.rst, from `make crossings`, on the schematic).
 
-A whole run of `.ci/run` on a fresh clone of commit 3e7921b, with an empty HOME, draws every block and the
-macro, runs `make` and then the 261 unit tests and the six sign-off configurations. It took 17.2 minutes on
-8 cores and 80.1 CPU-minutes (user plus system time) and gave every figure in the tables above. All six
+A whole run of `.ci/run` on a fresh clone of commit d960ea9, with an empty HOME, draws every block and the
+macro, runs `make` and then the 261 unit tests and the six sign-off configurations. It took 18.1 minutes on
+8 cores and 86.0 CPU-minutes (user plus system time) and gave every figure in the tables above. All six
 configurations ended in SIGNOFF PASS. Their CPU time, user plus system of signoff and all it starts:
 
 | Configuration | CPU time | Wall time |
 |---|---|---|
-| signoff/durabiquad.toml, the filter's benches | 71.1 min | 11.7 min |
-| signoff/macro.toml, the whole macro drawn | 3.7 min | 2.2 min |
+| signoff/durabiquad.toml, the filter's benches | 76.6 min | 12.5 min |
+| signoff/macro.toml, the whole macro drawn | 4.1 min | 2.4 min |
 | signoff/ota.toml | 2.3 min | 1.0 min |
-| signoff/bias.toml | 0.26 min | 6 s |
-| signoff/cap_x.toml | 0.24 min | 6 s |
-| signoff/cap_y.toml | 0.23 min | 6 s |
+| signoff/bias.toml | 0.27 min | 6 s |
+| signoff/cap_x.toml | 0.23 min | 6 s |
+| signoff/cap_y.toml | 0.22 min | 5 s |
+
+The run before it, on commit 3e7921b, which differs only in how a comment on a capacitor line is read, gave
+the same figure in every row and took 80.1 CPU-minutes, 71.1 of them for signoff/durabiquad.toml, so the
+machine's load moves that figure by about 8%.
 
 The four planted faults were caught: the large and small devices of one input pair exchanged in schematic and
 layout raise the model's THD at 200 mVpp to -25.0 to -26.9 dB, the common-mode inputs exchanged give cm_pm_ota
