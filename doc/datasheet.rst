@@ -222,7 +222,7 @@ drives vcm through 1 Mohm.
      - CI, idd
    * - Output offset, mean and 3 sigma over 30 seeds
      - within 30 mV
-     - schematic of the bias and arrays, extracted OTA
+     - extracted
      - -14.5 to 14.6 mV
      -
      -
@@ -468,16 +468,17 @@ The powerup bench starts the filter from a 100 us supply ramp with all four trim
 Trim code changes
 ~~~~~~~~~~~~~~~~~
 
-A change of the trim code disturbs the common mode of the filter but not its signal. A deselected trim
-plate floats at the voltage that its switches' leakage sets, 0.62 V for bit 3 of cap_x at fast_hot, and when
-its switch closes it shares that charge with vcm through the reference's source resistance. The
-disturbance is stated here rather than removed, since any path that holds a deselected plate near vcm
-loads its node in normal operation.
+A change of the trim code disturbs the common mode of the filter and its differential output. A deselected
+trim plate floats at the voltage that its switches' leakage sets, 0.62 V for bit 3 of cap_x at fast_hot, and
+when its switch closes it shares that charge with vcm through the reference's source resistance. The
+disturbance is stated here rather than removed, since any path that holds a deselected plate near vcm loads
+its node in normal operation.
 
 The codestep bench drives each trim pin from the kit's sg13g2_inv_1 through 40 fF of wire, puts vcm behind
 1 Mohm, and steps the code from 7 to 8 and back, the step in which every bit changes. Each start is from the
 operating point of the first code, and every node and plate is checked at rest before the step. The table
-gives the worse of the two steps, from ``make codestep`` on the circuits of commit acef6e1, extracted OTA.
+gives the worse of the two steps, from ``make codestep`` with the OTA extracted and the bias bank and arrays
+as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -507,9 +508,10 @@ gives the worse of the two steps, from ``make codestep`` on the circuits of comm
      - 0.4, 0.4 uV
      - 1.0, 1.7 uV
 
-The differential peaks lie within the solver's own wander over the millisecond before the step (up to
-2.2 uV), so the filter's response is not disturbed. A converter should not sample within about 0.4 ms of a
-code change.
+The table's figures come from the circuits of commit acef6e1, before the arrays were drawn. With the drawn
+arrays a code step disturbs the differential output far more than the table's last row shows, and the
+disturbance decays with the filter's own response, so a converter should not sample until the filter has
+settled after a code change.
 
 Input common mode
 ~~~~~~~~~~~~~~~~~

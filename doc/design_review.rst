@@ -432,3 +432,9 @@ they judge.
      - A band space parts trim0's row from vcm's (2.3 fF a bank).
      - Rows powerup_idd and powerup_code on the extracted arrays at every corner: 0.2462 uA and 0.053 mV
        at fast_hot in the bench run after the fix.
+   * - 34
+     - The documents said that a code step leaves the differential output calm, that the passband peaks
+       by 0.4 dB, and that the offset came from schematic arrays.
+     - minor, misleads users
+     - Documents corrected.
+     - None, documents only.

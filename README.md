@@ -31,8 +31,9 @@ makes it Butterworth. C2 is 16 pF per side. The capacitance of both nodes is C(c
 so the code moves the cut-off by plus and minus 25%. The OTA's Gm at dc is 17.2 nS at tt (model bench),
 below the 21 nS of the plan, and its inner poles near 650 Hz lag it by 14 degrees at 150 Hz. The lag raises
 the biquad's Q, so the cut-off at code 7 is 151 Hz rather than the 123 Hz of an ideal biquad with that Gm.
-In the response that `make` prints at tt the lag adds about 0.4 dB of peaking between 50 and 100 Hz and
-about 19 dB of attenuation at 1.5 kHz beyond the ideal biquad's 40 dB.
+In the response that `make` prints at tt the lag lifts the gain by about 0.4 dB at 50 Hz, and the peak of
+the passband, between the printed 50 and 100 Hz points, is higher. The lag also adds about 19 dB of
+attenuation at 1.5 kHz beyond the ideal biquad's 40 dB.
 
 The filter is specified at its pins as well as in its benches. The output may drive only a sampler that
 keeps its charge between acquisitions, or a buffer, since a sampler that resets its plates after each
