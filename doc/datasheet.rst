@@ -503,7 +503,7 @@ as schematics.
      - 129, 194, 145 us
      - 94, 137, 26 us
      - 267, 388, 295 us
-   * - Peak of the differential voltage of x and y over 1 ms
+   * - Peak of the differential voltage of x and y over 1 ms, circuits of acef6e1 with schematic arrays
      - 1.0, 1.8 uV
      - 0.4, 0.4 uV
      - 1.0, 1.7 uV
