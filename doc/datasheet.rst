@@ -477,8 +477,7 @@ its node in normal operation.
 The codestep bench drives each trim pin from the kit's sg13g2_inv_1 through 40 fF of wire, puts vcm behind
 1 Mohm, and steps the code from 7 to 8 and back, the step in which every bit changes. Each start is from the
 operating point of the first code, and every node and plate is checked at rest before the step. The table
-gives the worse of the two steps, from ``make codestep`` with the OTA extracted and the bias bank and arrays
-as schematics.
+gives the worse of the two steps, from ``make codestep``.
 
 .. list-table::
    :header-rows: 1
@@ -503,15 +502,15 @@ as schematics.
      - 129, 194, 145 us
      - 94, 137, 26 us
      - 267, 388, 295 us
-   * - Peak of the differential voltage of x and y over 1 ms, circuits of acef6e1 with schematic arrays
+   * - Peak of the differential voltage of x and y over 1 ms, schematic arrays
      - 1.0, 1.8 uV
      - 0.4, 0.4 uV
      - 1.0, 1.7 uV
 
-The table's figures come from the circuits of commit acef6e1, before the arrays were drawn. With the drawn
-arrays a code step disturbs the differential output far more than the table's last row shows, and the
-disturbance decays with the filter's own response, so a converter should not sample until the filter has
-settled after a code change.
+The table's figures come from the circuits of commit acef6e1, with the OTA extracted, before the bias bank and
+arrays were drawn. With the drawn arrays a code step disturbs the differential output far more than the
+table's last row shows, and the disturbance decays with the filter's own response, so a converter should not
+sample until the filter has settled after a code change.
 
 Input common mode
 ~~~~~~~~~~~~~~~~~
